@@ -1,0 +1,40 @@
+* tx_buf open-loop gain
+
+.include cells/tx_buf.sp
+
+* supply and bias
+.param ibias=3u
+VDD vdd 0 {vdd}
+IB vdd ib {ibias}
+
+* inp held at the reference through the core's source impedance
+VREF vsrc 0 dc 0.6
+RSRC vsrc inp 200k
+
+* close the loop at DC only and drive inn, the input that carries the feedback
+LFB out inn 1e9
+CFB inn drive 1
+VDRIVE drive 0 dc 0 ac 1
+
+XBUF vdd 0 inp inn out ib tx_buf
+CL out 0 10p
+
+.control
+set num_threads=1
+
+* tail headroom at the operating point
+op
+let vds_tail_mv = v(xbuf.tail)*1000
+echo "vds_tail_mv = $&vds_tail_mv"
+
+* gain from inn to out, sign removed
+ac dec 40 0.1 100meg
+let gain = -v(out)/v(inn)
+let gain_mag = db(gain)
+meas ac gain_db find gain_mag at=0.1
+meas ac ugf_hz find frequency when gain_mag=0 fall=1
+let ugf_mhz = ugf_hz/1e6
+echo "ugf_mhz = $&ugf_mhz"
+.endc
+
+.end

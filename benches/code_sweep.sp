@@ -1,0 +1,24 @@
+* Texora trim code sweep at 27 C
+.include benches/cells.inc
+.include benches/frame.inc
+.temp 27
+Xdut vdd 0 vref t4 t3 t2 t1 t0 texora
+.nodeset v(xdut.vg)={vdd-0.55} v(xdut.xref.va)=0.65 v(xdut.xref.vb)=0.65 v(xdut.xref.vq8)=0.6 v(xdut.xref.vbg)=0.6 v(vref)=0.6
+
+.control
+set num_threads=1
+
+* sweep every code, printing VREF and the drop across R0
+let code = 0
+while code < 32
+  alterparam code = $&code
+  reset
+  op
+  let vout = v(vref)*1000
+  let vr0 = (v(xdut.xref.vb)-v(xdut.xref.vq8))*1000
+  echo "vout_c$&code = $&vout"
+  echo "vr0_c$&code = $&vr0"
+  let code = code + 1
+end
+.endc
+.end

@@ -1,0 +1,41 @@
+* Texora mirror ratio I3/I1 on the core's own nodes
+
+.include benches/cells.inc
+.include benches/frame.inc
+Xdut vdd 0 vref t4 t3 t2 t1 t0 texora
+.nodeset v(xdut.vg)={vdd-0.55} v(xdut.xref.va)=0.65 v(xdut.xref.vb)=0.65 v(xdut.xref.vq8)=0.6 v(xdut.xref.vbg)=0.6 v(vref)=0.6
+
+.control
+set num_threads=1
+
+* cold end
+option temp=-40
+op
+let ratio = @n.xdut.xref.xmirror.xm3.nsg13_lv_pmos[ids]/@n.xdut.xref.xmirror.xm1.nsg13_lv_pmos[ids]
+let vds1 = v(vdd) - v(xdut.xref.va)
+let vds3 = v(vdd) - v(xdut.xref.vbg)
+echo "i3_over_i1_cold = $&ratio"
+echo "vds1_cold = $&vds1"
+echo "vds3_cold = $&vds3"
+
+* typical
+option temp=27
+op
+let ratio = @n.xdut.xref.xmirror.xm3.nsg13_lv_pmos[ids]/@n.xdut.xref.xmirror.xm1.nsg13_lv_pmos[ids]
+let vds1 = v(vdd) - v(xdut.xref.va)
+let vds3 = v(vdd) - v(xdut.xref.vbg)
+echo "i3_over_i1_typ = $&ratio"
+echo "vds1_typ = $&vds1"
+echo "vds3_typ = $&vds3"
+
+* hot end
+option temp=85
+op
+let ratio = @n.xdut.xref.xmirror.xm3.nsg13_lv_pmos[ids]/@n.xdut.xref.xmirror.xm1.nsg13_lv_pmos[ids]
+let vds1 = v(vdd) - v(xdut.xref.va)
+let vds3 = v(vdd) - v(xdut.xref.vbg)
+echo "i3_over_i1_hot = $&ratio"
+echo "vds1_hot = $&vds1"
+echo "vds3_hot = $&vds3"
+.endc
+.end

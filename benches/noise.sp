@@ -1,0 +1,25 @@
+* Texora output noise at 10 kHz
+
+.include benches/cells.inc
+.include benches/frame.inc
+Xdut vdd 0 vref t4 t3 t2 t1 t0 texora
+.nodeset v(xdut.vg)={vdd-0.55} v(xdut.xref.va)=0.65 v(xdut.xref.vb)=0.65 v(xdut.xref.vq8)=0.6 v(xdut.xref.vbg)=0.6 v(vref)=0.6
+
+.control
+set num_threads=1
+
+* core state
+op
+let vr0_mv = (v(xdut.xref.vb)-v(xdut.xref.vq8))*1000
+let vref_mv = v(vref)*1000
+echo "vr0_mv = $&vr0_mv"
+echo "vref_mv = $&vref_mv"
+
+* density at 10 kHz, with every device's share
+noise v(vref) Vsup lin 1 10k 10k 1
+setplot noise1
+let vn_10k_uv = onoise_spectrum*1e6
+echo "vn_10k_uv = $&vn_10k_uv"
+print all
+.endc
+.end

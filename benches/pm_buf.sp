@@ -1,0 +1,43 @@
+* Texora buffer phase margin into 10 pF
+
+.include benches/cells.inc
+.include benches/frame.inc
+Xdut vdd 0 vref fb vg vg t4 t3 t2 t1 t0 tx_ref
+
+* double-injection probe between VREF and the buffer's feedback input
+Vi fb vref DC 0 AC 0
+Ii 0 fb DC 0 AC 0
+.nodeset v(vg)={vdd-0.55} v(xdut.va)=0.65 v(xdut.vb)=0.65 v(xdut.vq8)=0.6 v(xdut.vbg)=0.6 v(vref)=0.6
+
+.control
+set num_threads=1
+
+* core state
+op
+let vr0_mv = (v(xdut.vb)-v(xdut.vq8))*1000
+let vref_mv = v(vref)*1000
+echo "vr0_mv = $&vr0_mv"
+echo "vref_mv = $&vref_mv"
+
+* voltage, then current injection
+alter Vi acmag=1
+ac dec 40 10 100meg
+let tv = -v(vref)/v(fb)
+set voltage_plot = $curplot
+alter Vi acmag=0
+alter Ii acmag=1
+ac dec 40 10 100meg
+let ti = i(Vi)/(1-i(Vi))
+let tv = {$voltage_plot}.tv
+let loop = (tv*ti - 1)/(tv + ti + 2)
+let loop_db = db(loop)
+let loop_ph = 180*cph(loop)/pi
+meas ac ugf_hz find frequency when loop_db=0 fall=1
+meas ac phase find loop_ph when loop_db=0 fall=1
+meas ac loop_180 find loop_db when loop_ph=-180 fall=1
+let pm_deg = 180 + phase
+let gm_db = -loop_180
+echo "pm_deg = $&pm_deg"
+echo "gm_db = $&gm_db"
+.endc
+.end

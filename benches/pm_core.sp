@@ -1,0 +1,51 @@
+* Texora core loop phase margin
+
+.include benches/cells.inc
+.include benches/frame.inc
+Xdut vdd 0 vref vref vgo vg t4 t3 t2 t1 t0 tx_ref
+
+* double-injection probe between the OTA output and the mirror gates
+Vi vg vgo DC 0 AC 0
+Ii 0 vg DC 0 AC 0
+.nodeset v(vg)={vdd-0.55} v(xdut.va)=0.65 v(xdut.vb)=0.65 v(xdut.vq8)=0.6 v(xdut.vbg)=0.6 v(vref)=0.6
+
+.control
+set num_threads=1
+let pm_worst = 180
+
+* codes 0, 16 and 31
+foreach code 0 16 31
+  alterparam code = $code
+  reset
+  op
+  let vr0 = (v(xdut.vb)-v(xdut.vq8))*1000
+  let vout = v(vref)*1000
+  echo "vr0_mv_c$code = $&vr0"
+  echo "vref_mv_c$code = $&vout"
+  alter Ii acmag=0
+  alter Vi acmag=1
+  ac dec 40 10 100meg
+  let tv = -v(vgo)/v(vg)
+  set voltage_plot = $curplot
+  alter Vi acmag=0
+  alter Ii acmag=1
+  ac dec 40 10 100meg
+  let ti = i(Vi)/(1-i(Vi))
+  let tv = {$voltage_plot}.tv
+  let loop = (tv*ti - 1)/(tv + ti + 2)
+  let loop_db = db(loop)
+  let loop_ph = 180*cph(loop)/pi
+  meas ac ugf find frequency when loop_db=0 fall=1
+  meas ac phase find loop_ph when loop_db=0 fall=1
+  let pm = 180 + phase
+  let dc_db = loop_db[0]
+  echo "pm_deg_c$code = $&pm"
+  echo "ugf_hz_c$code = $&ugf"
+  echo "gain_db_c$code = $&dc_db"
+  if pm < pm_worst
+    let pm_worst = pm
+  end
+end
+echo "pm_deg = $&pm_worst"
+.endc
+.end

@@ -1,0 +1,30 @@
+* Texora supply rejection at VREF
+
+.include benches/cells.inc
+.include benches/frame.inc
+Xdut vdd 0 vref t4 t3 t2 t1 t0 texora
+.nodeset v(xdut.vg)={vdd-0.55} v(xdut.xref.va)=0.65 v(xdut.xref.vb)=0.65 v(xdut.xref.vq8)=0.6 v(xdut.xref.vbg)=0.6 v(vref)=0.6
+
+.control
+set num_threads=1
+
+* core state
+op
+let vr0_mv = (v(xdut.xref.vb)-v(xdut.xref.vq8))*1000
+let vref_mv = v(vref)*1000
+echo "vr0_mv = $&vr0_mv"
+echo "vref_mv = $&vref_mv"
+
+* supply to VREF and to vbg, DC to 1 MHz
+alter Vsup acmag=1
+ac dec 20 1 10meg
+let rej = -db(v(vref))
+let rej_vbg = -db(v(xdut.xref.vbg))
+meas ac psrr_db min rej from=1 to=10k
+meas ac psrr_1meg_db find rej at=1meg
+meas ac psrr_vbg_db min rej_vbg from=1 to=10k
+meas ac psrr_vbg_1meg_db find rej_vbg at=1meg
+let buf_gain = db(v(vref)/v(xdut.xref.vbg))
+meas ac buf_gain_10k_db find buf_gain at=10k
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Texora bandgap reference: tester trim procedure and bench helpers."""

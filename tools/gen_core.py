@@ -1,0 +1,73 @@
+#!/usr/bin/env python3
+"""Write cells/tx_core.sp, whose repeated npn and rppd units are typed out here."""
+
+from pathlib import Path
+
+RK = "w=1u l=40u b=0"   # matched unit, 10.3 kohm
+RU = "w=1u l=2u b=0"    # trim unit Ru, 0.58 kohm
+N_R1 = 35               # R1 = 35 RK and 9 Ru set the CTAT current against R0 for zero slope
+N_R1_RU = 9
+N_R3 = 20               # R3 = 20 RK and 1 Ru put VBG near 595 mV at code 16
+N_R3_RU = 1
+N_R0_RK = 4             # fixed part of R0
+N_Q1 = 2
+N_Q8 = 16
+SWITCH = "w=160u l=0.13u ng=32 as=27p ad=27p ps=336u pd=336u"
+
+
+def chain(name, start, end, count, size):
+    nodes = [start] + [f"{name.lower()}_{k}" for k in range(1, count)] + [end]
+    return [f"XR{name}_{k} {nodes[k]} {nodes[k + 1]} VSS rppd {size}" for k in range(count)]
+
+
+def main():
+    lines = [
+        "* Texora bandgap core",
+        "* Written by tools/gen_core.py, which types out the repeated units; edit the script, not this file.",
+        "",
+        ".subckt tx_core VDD VSS va vb vq8 vbg nd1 nd2 ntail tg4 tg3 tg2 tg1 tg0 tgb4 tgb3 tgb2 tgb1 tgb0",
+        "",
+        "* Q1, two npn units as diodes; 1:8 against Q8",
+    ]
+    lines += [f"XQ1_{k} va va VSS VSS npn13G2 Nx=1 selft=0" for k in range(N_Q1)]
+    lines += ["", "* Q8, sixteen npn units as diodes"]
+    lines += [f"XQ8_{k} vq8 vq8 VSS VSS npn13G2 Nx=1 selft=0" for k in range(N_Q8)]
+    lines += ["", "* R1A and R1B, CTAT current VBE/R1"]
+    lines += chain("1AK", "va", "r1a_m", N_R1, RK)
+    lines += chain("1AU", "r1a_m", "VSS", N_R1_RU, RU)
+    lines += chain("1BK", "vb", "r1b_m", N_R1, RK)
+    lines += chain("1BU", "r1b_m", "VSS", N_R1_RU, RU)
+    lines += ["", "* R3, output resistor for VBG"]
+    lines += chain("3K", "vbg", "r3_m", N_R3, RK)
+    lines += chain("3U", "r3_m", "VSS", N_R3_RU, RU)
+    lines += ["", "* R0 fixed part"]
+    lines += chain("0K", "vb", "seg0", N_R0_RK, RK)
+    lines += ["", "* R0 trim segments of 1, 2, 4, 8 and 16 Ru",
+              "* Each bit has a pass switch in series with its segment and a bypass switch across",
+              "* both, so exactly one switch of each bit conducts at every code."]
+    for bit in range(5):
+        top = f"seg{bit}"
+        bottom = f"seg{bit + 1}" if bit < 4 else "vq8"
+        lines += chain(f"T{bit}", top, f"segp{bit}", 2 ** bit, RU)
+        lines.append(f"XMP{bit} segp{bit} tg{bit} {bottom} {top} sg13_lv_pmos {SWITCH}")
+        lines.append(f"XMB{bit} {top} tgb{bit} {bottom} {top} sg13_lv_pmos {SWITCH}")
+    lines += [
+        "",
+        "* OTA input pair, drawn with the core for matching",
+        "XMNA nd1 va ntail VSS sg13_lv_nmos w=10u l=34u ng=1 as=3.4p ad=3.4p ps=21u pd=21u",
+        "XMNB nd2 vb ntail VSS sg13_lv_nmos w=10u l=34u ng=1 as=3.4p ad=3.4p ps=21u pd=21u",
+        "",
+        "* wire loads",
+        "XCPA va VSS cparasitic c=20f",
+        "XCPB vb VSS cparasitic c=20f",
+        "XCPQ vq8 VSS cparasitic c=20f",
+        "XCPG vbg VSS cparasitic c=20f",
+        "XCPT ntail VSS cparasitic c=5f",
+        "",
+        ".ends tx_core",
+    ]
+    Path(__file__).resolve().parents[1].joinpath("cells/tx_core.sp").write_text("\n".join(lines) + "\n")
+
+
+if __name__ == "__main__":
+    main()
