@@ -14,3 +14,10 @@ RT3 p3 t3 1k
 VT4 p4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 RT4 p4 t4 1k
 XCL vref 0 cap_cmim w=81.6u l=81.6u
+
+* Initial guesses for the settled core. The benches without an override run at each
+* corner's own supply and temperature, so the supply stands in for temperature:
+* 1.08 V is -40 C (VBE near 0.74 V), 1.32 V is 85 C (VBE near 0.56 V).
+.param guess_va={0.65-0.75*(vdd-1.2)}
+.param guess_vq8={guess_va-0.0555-0.096*(vdd-1.2)}
+.param guess_vg={vdd-0.55}

@@ -3,7 +3,7 @@
 .include benches/cells.inc
 .include benches/frame.inc
 Xdut vdd 0 vref t4 t3 t2 t1 t0 texora
-.nodeset v(xdut.vg)={vdd-0.55} v(xdut.xref.va)=0.65 v(xdut.xref.vb)=0.65 v(xdut.xref.vq8)=0.6 v(xdut.xref.vbg)=0.6 v(vref)=0.6
+.nodeset v(xdut.vg)={guess_vg} v(xdut.xref.va)={guess_va} v(xdut.xref.vb)={guess_va} v(xdut.xref.vq8)={guess_vq8} v(xdut.xref.vbg)=0.6 v(vref)=0.6
 
 .control
 set num_threads=1

@@ -20,14 +20,7 @@ XRL vgo VSS VSS rhigh w=0.5u l=110u b=0                                       ; 
 
 * Miller compensation
 XCC vgo ncc cap_cmim w=60u l=60u                                              ; 5.4 pF, with gm1 sets the loop's unity gain near 250 kHz
-XRZ0 ncc nrz1 VSS rppd w=1u l=40u b=0   ; 80 kohm: zero near 1 MHz for phase lead
-XRZ1 nrz1 nrz2 VSS rppd w=1u l=40u b=0
-XRZ2 nrz2 nrz3 VSS rppd w=1u l=40u b=0
-XRZ3 nrz3 nrz4 VSS rppd w=1u l=40u b=0
-XRZ4 nrz4 nrz5 VSS rppd w=1u l=40u b=0
-XRZ5 nrz5 nrz6 VSS rppd w=1u l=40u b=0
-XRZ6 nrz6 nrz7 VSS rppd w=1u l=40u b=0
-XRZ7 nrz7 nd2 VSS rppd w=1u l=40u b=0
+XRZ ncc nd2 VSS rhigh w=0.5u l=29.4u b=0                                       ; 80 kohm: zero near 1 MHz for phase lead; one device, as a chain with no DC current stalls the operating point
 
 * wire loads
 XCP1 nd1 VSS cparasitic c=5f

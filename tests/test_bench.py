@@ -43,3 +43,38 @@ def test_state_check_holds_every_point(values, expected):
 def test_state_check_rejects_resistive_state_output():
     with pytest.raises(spice.SimulationError):
         bench.check_state("case", [55.0], [200.0])
+
+
+def smooth_curve():
+    # a settled sweep from 85 C down: a parabola of 2 mV bow around 600 mV
+    return [600.0 - 2.0 * ((t - 22.5) / 62.5) ** 2 for t in bench.SWEEP_TEMPS]
+
+
+def test_sweep_check_passes_a_settled_curve():
+    curve = smooth_curve()
+    v27 = 600.0 - 2.0 * ((27 - 22.5) / 62.5) ** 2
+    bench.check_sweep(v27, curve, [55.0] * len(curve))
+
+
+def test_sweep_check_catches_a_jump():
+    curve = smooth_curve()
+    curve[20:] = [value - 10.0 for value in curve[20:]]
+    with pytest.raises(spice.SimulationError, match="jumps"):
+        bench.check_sweep(curve[11] + 0.0, curve, [55.0] * len(curve))
+
+
+def test_sweep_check_catches_a_branch_away_from_the_operating_point():
+    curve = [value - 2.0 for value in smooth_curve()]
+    with pytest.raises(spice.SimulationError, match="27 C"):
+        bench.check_sweep(600.0, curve, [55.0] * len(curve))
+
+
+def test_sweep_has_26_points_from_85_to_minus_40():
+    assert len(bench.SWEEP_TEMPS) == 26
+    assert bench.SWEEP_TEMPS[0] == 85 and bench.SWEEP_TEMPS[-1] == -40
+
+
+def test_first_guess_follows_vbe():
+    cold, hot = bench.nodesets(-40)[0], bench.nodesets(85)[0]
+    assert float(cold["va"]) > 0.7 > 0.6 > float(hot["va"])
+    assert float(cold["va"]) - float(cold["vq8"]) < float(hot["va"]) - float(hot["vq8"])

@@ -9,7 +9,9 @@ from texora import spice, trim
 ROOT = Path(__file__).resolve().parents[1]
 STATE_MV = (35.0, 75.0)       # drop across R0 in the settled core, over -40 to 85 C
 VREF_MV = (450.0, 750.0)
-SWEEP_AGREEMENT_MV = 0.5
+SWEEP_TEMPS = [85 - 5 * step for step in range(26)]
+SWEEP_AGREEMENT_MV = 0.5      # sweep at 27 C against its own operating point
+SWEEP_KINK_MV = 1.0           # largest second difference of a settled 5 C sweep
 
 DECK = """* Texora trim bench: {title}
 .include {header}
@@ -19,7 +21,7 @@ DECK = """* Texora trim bench: {title}
 .include {frame}
 .param code={code}
 Xdut vdd 0 vref t4 t3 t2 t1 t0 texora
-.nodeset v(xdut.vg)={{vdd-0.55}} v(xdut.xref.va)=0.65 v(xdut.xref.vb)=0.65 v(xdut.xref.vq8)=0.6 v(xdut.xref.vbg)=0.6 v(vref)=0.6
+.nodeset v(xdut.vg)={{vdd-{vsg}}} v(xdut.xref.va)={va} v(xdut.xref.vb)={va} v(xdut.xref.vq8)={vq8} v(xdut.xref.vbg)=0.6 v(vref)=0.6
 .control
 set num_threads=1
 {analysis}
@@ -34,38 +36,37 @@ echo "vout_mv = $&vout_mv"
 echo "vr0_mv = $&vr0_mv"
 """
 
-# The sweep runs from the hot end down: swept upward from -40 C at slow_cold, the
-# continuation left the settled branch near -35 C, while the downward sweep agrees
-# with separate operating points. A fresh operating point at -40 C checks it.
-SWEEP = """op
-let v27_mv = v(vref)*1000
-echo "v27_mv = $&v27_mv"
-dc temp 85 -40 -5
+# The sweep runs from the hot end down. Swept upward from -40 C at slow_cold, the
+# continuation left the settled branch near -35 C; the downward sweep agreed with
+# separate operating points at every temperature.
+SWEEP = OP + """dc temp 85 -40 -5
 let vout = v(vref)*1000
 let vr0 = (v(xdut.xref.vb)-v(xdut.xref.vq8))*1000
-let points = length(vout)
-let vmax_mv = vecmax(vout)
-let vmin_mv = vecmin(vout)
-let vr0_min_mv = vecmin(vr0)
-let vr0_max_mv = vecmax(vr0)
-let vcold_mv = vout[points-1]
-echo "points = $&points"
-echo "vmax_mv = $&vmax_mv"
-echo "vmin_mv = $&vmin_mv"
-echo "vr0_min_mv = $&vr0_min_mv"
-echo "vr0_max_mv = $&vr0_max_mv"
-echo "vcold_mv = $&vcold_mv"
-option temp=-40
-op
-let vcold_op_mv = v(vref)*1000
-echo "vcold_op_mv = $&vcold_op_mv"
+let index = 0
+while index < length(vout)
+  let value = vout[index]
+  let drop = vr0[index]
+  echo "vout_t$&index = $&value"
+  echo "vr0_t$&index = $&drop"
+  let index = index + 1
+end
 """
 
 
-def deck(title, code, analysis, override=""):
+def nodesets(celsius):
+    """Initial guesses for the settled core, the first one following VBE with temperature."""
+    va = 0.65 - 0.0015 * (celsius - 27)
+    return [
+        {"va": f"{va:.3f}", "vq8": f"{va - 0.185e-3 * (celsius + 273.15):.3f}", "vsg": "0.55"},
+        {"va": "0.65", "vq8": "0.6", "vsg": "0.55"},
+        {"va": "0.65", "vq8": "0.6", "vsg": "0.6"},
+    ]
+
+
+def deck(title, code, analysis, guess, override=""):
     return DECK.format(title=title, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
                        top=ROOT / "cells/texora.sp", frame=ROOT / "benches/frame.inc", override=override, code=code,
-                       analysis=analysis)
+                       analysis=analysis, **guess)
 
 
 def check_state(name, vr0_values, vout_values):
@@ -77,11 +78,30 @@ def check_state(name, vr0_values, vout_values):
             raise spice.SimulationError(f"{name}: VREF is {value:.1f} mV, not the settled core's")
 
 
+def settled(name, workdir, celsius, make_deck, wanted, check):
+    """Run a deck from each initial guess in turn until its operating point is the settled core's."""
+    errors = []
+    for attempt, guess in enumerate(nodesets(celsius)):
+        try:
+            figures = spice.run(make_deck(guess), workdir, f"{name}_{attempt}", wanted)
+            check(figures)
+            return figures
+        except spice.SimulationError as error:
+            print(f"{name}: initial guess {attempt} failed: {error}", flush=True)
+            errors.append(str(error))
+    raise spice.SimulationError(f"{name}: no initial guess reached the settled core ({errors[-1]})")
+
+
+def check_op(name):
+    return lambda figures: check_state(name, [figures["vr0_mv"]], [figures["vout_mv"]])
+
+
 def tester_trim(workdir):
     """Take the tester reading at code 16, 27 C and 1.2 V, and return it with the procedure's code."""
-    figures = spice.run(deck("tester reading at code 16, 27 C, 1.2 V", 16, OP, ".temp 27\n.param vdd=1.2"),
-                        workdir, "reading", ["vout_mv", "vr0_mv"])
-    check_state("reading", [figures["vr0_mv"]], [figures["vout_mv"]])
+    figures = settled("reading", workdir, 27,
+                      lambda guess: deck("tester reading at code 16, 27 C, 1.2 V", 16, OP, guess,
+                                         ".temp 27\n.param vdd=1.2"),
+                      ["vout_mv", "vr0_mv"], check_op("reading"))
     v16 = figures["vout_mv"] / 1000
     print(f"v16_mv = {figures['vout_mv']:.4f}")
     print(f"margin_lsb = {trim.margin(v16):.4f}")
@@ -96,28 +116,44 @@ def tester_trim(workdir):
 
 def run_trim(workdir):
     code = tester_trim(workdir)
-    figures = spice.run(deck(f"trimmed output at code {code}", code, OP), workdir, "trimmed", ["vout_mv", "vr0_mv"])
-    check_state("trimmed", [figures["vr0_mv"]], [figures["vout_mv"]])
+    celsius = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    figures = settled("trimmed", workdir, celsius,
+                      lambda guess: deck(f"trimmed output at code {code}", code, OP, guess),
+                      ["vout_mv", "vr0_mv"], check_op("trimmed"))
     print(f"vr0_mv = {figures['vr0_mv']:.4f}")
     print(f"vout_mv = {figures['vout_mv']:.4f}")
 
 
+def check_sweep(v27, curve, drops):
+    """Hold a trimmed sweep to the settled core and to its own operating point at 27 C."""
+    check_state("sweep", drops, curve + [v27])
+    between = curve[SWEEP_TEMPS.index(30)] + (curve[SWEEP_TEMPS.index(25)] - curve[SWEEP_TEMPS.index(30)]) * 0.6
+    if abs(between - v27) > SWEEP_AGREEMENT_MV:
+        raise spice.SimulationError(f"the sweep reads {between:.3f} mV at 27 C, its operating point {v27:.3f} mV")
+    kinks = [abs(curve[k - 1] - 2 * curve[k] + curve[k + 1]) for k in range(1, len(curve) - 1)]
+    if max(kinks) > SWEEP_KINK_MV:
+        worst = kinks.index(max(kinks)) + 1
+        raise spice.SimulationError(f"the sweep jumps by {max(kinks):.3f} mV near {SWEEP_TEMPS[worst]} C")
+
+
 def run_trim_tc(workdir):
     code = tester_trim(workdir)
-    names = ["v27_mv", "points", "vmax_mv", "vmin_mv", "vr0_min_mv", "vr0_max_mv", "vcold_mv", "vcold_op_mv"]
-    figures = spice.run(deck(f"trimmed sweep at code {code}", code, SWEEP), workdir, "sweep", names)
-    if figures["points"] < 26:
-        raise spice.SimulationError(f"the sweep has {figures['points']:.0f} points, not 26")
-    if abs(figures["vcold_mv"] - figures["vcold_op_mv"]) > SWEEP_AGREEMENT_MV:
-        raise spice.SimulationError(f"the sweep ends at {figures['vcold_mv']:.3f} mV at -40 C, but an operating "
-                                    f"point there gives {figures['vcold_op_mv']:.3f} mV")
-    vmax = max(figures["vmax_mv"], figures["v27_mv"])
-    vmin = min(figures["vmin_mv"], figures["v27_mv"])
-    check_state("sweep", [figures["vr0_min_mv"], figures["vr0_max_mv"]], [vmin, vmax])
-    print(f"v27_mv = {figures['v27_mv']:.4f}")
-    print(f"vmax_mv = {vmax:.4f}")
-    print(f"vmin_mv = {vmin:.4f}")
-    print(f"tc_ppm = {box_tc_ppm(vmax, vmin, figures['v27_mv']):.3f}")
+    wanted = ["vout_mv", "vr0_mv"] + [f"{name}_t{k}" for k in range(len(SWEEP_TEMPS)) for name in ("vout", "vr0")]
+
+    def check(figures):
+        curve = [figures[f"vout_t{k}"] for k in range(len(SWEEP_TEMPS))]
+        drops = [figures[f"vr0_t{k}"] for k in range(len(SWEEP_TEMPS))]
+        check_sweep(figures["vout_mv"], curve, drops)
+
+    figures = settled("sweep", workdir, 27, lambda guess: deck(f"trimmed sweep at code {code}", code, SWEEP, guess),
+                      wanted, check)
+    v27 = figures["vout_mv"]
+    values = [figures[f"vout_t{k}"] for k in range(len(SWEEP_TEMPS))] + [v27]
+    print(f"points = {len(SWEEP_TEMPS)}")
+    print(f"v27_mv = {v27:.4f}")
+    print(f"vmax_mv = {max(values):.4f}")
+    print(f"vmin_mv = {min(values):.4f}")
+    print(f"tc_ppm = {box_tc_ppm(max(values), min(values), v27):.3f}")
 
 
 def box_tc_ppm(vmax, vmin, v27, span=125.0):
@@ -133,7 +169,7 @@ def main(argv):
     workdir = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         (run_trim if argv[1] == "trim" else run_trim_tc)(workdir)
-    except (spice.SimulationError, trim.TrimError, KeyError, OSError) as error:
+    except (spice.SimulationError, trim.TrimError, KeyError, OSError, ValueError) as error:
         sys.exit(f"{argv[1]}: {error}")
 
 
