@@ -33,8 +33,8 @@ check: test
 # block benches, recorded in doc/block_benches.rst
 code-sweep: cells
 	for corner in $(CORNERS); do \
-	  $(SIGNOFF) sim $(CONFIG) code_sweep --corner $$corner --out $(BLOCKS)/code_sweep_$$corner || exit 1; \
-	  $(PYTHON) tools/fit_law.py $(BLOCKS)/code_sweep_$$corner/spec/code_sweep/$$corner/run.log || exit 1; \
+	  $(SIGNOFF) sim $(CONFIG) code_sweep --corner $$corner --at temp=27 --out $(BLOCKS)/code_sweep_$$corner || exit 1; \
+	  $(PYTHON) tools/fit_law.py $(BLOCKS)/code_sweep_$$corner/spec/code_sweep/$${corner}_temp_27.0/run.log || exit 1; \
 	done
 
 ota-offset: cells

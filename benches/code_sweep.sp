@@ -1,7 +1,6 @@
-* Texora trim code sweep at 27 C
+* Texora trim code sweep; run at 27 C by `make code-sweep` (signoff sim --at temp=27)
 .include benches/cells.inc
 .include benches/frame.inc
-.temp 27
 .param guess_va=0.65 guess_vq8=0.6
 Xdut vdd 0 vref t4 t3 t2 t1 t0 texora
 .nodeset v(xdut.vg)={guess_vg} v(xdut.xref.va)={guess_va} v(xdut.xref.vb)={guess_va} v(xdut.xref.vq8)={guess_vq8} v(xdut.xref.vbg)=0.6 v(vref)=0.6

@@ -12,6 +12,7 @@ Ii 0 vg DC 0 AC 0
 .control
 set num_threads=1
 let pm_worst = 180
+let crossed = 1
 
 * codes 0, 16 and 31
 foreach code 0 16 31
@@ -35,17 +36,26 @@ foreach code 0 16 31
   let loop = (tv*ti - 1)/(tv + ti + 2)
   let loop_db = db(loop)
   let loop_ph = 180*cph(loop)/pi
-  meas ac ugf find frequency when loop_db=0 fall=1
-  meas ac phase find loop_ph when loop_db=0 fall=1
-  let pm = 180 + phase
   let dc_db = loop_db[0]
-  echo "pm_deg_c$code = $&pm"
-  echo "ugf_hz_c$code = $&ugf"
   echo "gain_db_c$code = $&dc_db"
-  if pm < pm_worst
-    let pm_worst = pm
+  * a loop whose gain never reaches 0 dB has no phase margin: nothing is printed for it,
+  * so its rows are not measured and fail
+  if vecmax(loop_db) > 0
+    meas ac ugf find frequency when loop_db=0 fall=1
+    meas ac phase find loop_ph when loop_db=0 fall=1
+    let pm = 180 + phase
+    echo "pm_deg_c$code = $&pm"
+    echo "ugf_hz_c$code = $&ugf"
+    if pm < pm_worst
+      let pm_worst = pm
+    end
+  else
+    let crossed = 0
+    echo "no unity-gain crossing at code $code"
   end
 end
-echo "pm_deg = $&pm_worst"
+if crossed = 1
+  echo "pm_deg = $&pm_worst"
+end
 .endc
 .end

@@ -4,194 +4,262 @@
 .subckt tx_core VDD VSS va vb vq8 vbg nd1 nd2 ntail tg4 tg3 tg2 tg1 tg0 tgb4 tgb3 tgb2 tgb1 tgb0
 
 * Q1, two npn units as diodes; 1:8 against Q8
-XQ1_0 va va VSS VSS npn13G2 Nx=1 selft=0
-XQ1_1 va va VSS VSS npn13G2 Nx=1 selft=0
+XQ1_0 va va VSS VSS npn13G2 Nx=1 selft=0    ; Q1 unit; selft=0 so the npn starts at zero current
+XQ1_1 va va VSS VSS npn13G2 Nx=1 selft=0    ; Q1 unit; selft=0 so the npn starts at zero current
 
 * Q8, sixteen npn units as diodes
-XQ8_0 vq8 vq8 VSS VSS npn13G2 Nx=1 selft=0
-XQ8_1 vq8 vq8 VSS VSS npn13G2 Nx=1 selft=0
-XQ8_2 vq8 vq8 VSS VSS npn13G2 Nx=1 selft=0
-XQ8_3 vq8 vq8 VSS VSS npn13G2 Nx=1 selft=0
-XQ8_4 vq8 vq8 VSS VSS npn13G2 Nx=1 selft=0
-XQ8_5 vq8 vq8 VSS VSS npn13G2 Nx=1 selft=0
-XQ8_6 vq8 vq8 VSS VSS npn13G2 Nx=1 selft=0
-XQ8_7 vq8 vq8 VSS VSS npn13G2 Nx=1 selft=0
-XQ8_8 vq8 vq8 VSS VSS npn13G2 Nx=1 selft=0
-XQ8_9 vq8 vq8 VSS VSS npn13G2 Nx=1 selft=0
-XQ8_10 vq8 vq8 VSS VSS npn13G2 Nx=1 selft=0
-XQ8_11 vq8 vq8 VSS VSS npn13G2 Nx=1 selft=0
-XQ8_12 vq8 vq8 VSS VSS npn13G2 Nx=1 selft=0
-XQ8_13 vq8 vq8 VSS VSS npn13G2 Nx=1 selft=0
-XQ8_14 vq8 vq8 VSS VSS npn13G2 Nx=1 selft=0
-XQ8_15 vq8 vq8 VSS VSS npn13G2 Nx=1 selft=0
+XQ8_0 vq8 vq8 VSS VSS npn13G2 Nx=1 selft=0    ; Q8 unit; 8 times Q1 gives dVBE = VT ln 8, 54 mV at 27 C
+XQ8_1 vq8 vq8 VSS VSS npn13G2 Nx=1 selft=0    ; Q8 unit; 8 times Q1 gives dVBE = VT ln 8, 54 mV at 27 C
+XQ8_2 vq8 vq8 VSS VSS npn13G2 Nx=1 selft=0    ; Q8 unit; 8 times Q1 gives dVBE = VT ln 8, 54 mV at 27 C
+XQ8_3 vq8 vq8 VSS VSS npn13G2 Nx=1 selft=0    ; Q8 unit; 8 times Q1 gives dVBE = VT ln 8, 54 mV at 27 C
+XQ8_4 vq8 vq8 VSS VSS npn13G2 Nx=1 selft=0    ; Q8 unit; 8 times Q1 gives dVBE = VT ln 8, 54 mV at 27 C
+XQ8_5 vq8 vq8 VSS VSS npn13G2 Nx=1 selft=0    ; Q8 unit; 8 times Q1 gives dVBE = VT ln 8, 54 mV at 27 C
+XQ8_6 vq8 vq8 VSS VSS npn13G2 Nx=1 selft=0    ; Q8 unit; 8 times Q1 gives dVBE = VT ln 8, 54 mV at 27 C
+XQ8_7 vq8 vq8 VSS VSS npn13G2 Nx=1 selft=0    ; Q8 unit; 8 times Q1 gives dVBE = VT ln 8, 54 mV at 27 C
+XQ8_8 vq8 vq8 VSS VSS npn13G2 Nx=1 selft=0    ; Q8 unit; 8 times Q1 gives dVBE = VT ln 8, 54 mV at 27 C
+XQ8_9 vq8 vq8 VSS VSS npn13G2 Nx=1 selft=0    ; Q8 unit; 8 times Q1 gives dVBE = VT ln 8, 54 mV at 27 C
+XQ8_10 vq8 vq8 VSS VSS npn13G2 Nx=1 selft=0    ; Q8 unit; 8 times Q1 gives dVBE = VT ln 8, 54 mV at 27 C
+XQ8_11 vq8 vq8 VSS VSS npn13G2 Nx=1 selft=0    ; Q8 unit; 8 times Q1 gives dVBE = VT ln 8, 54 mV at 27 C
+XQ8_12 vq8 vq8 VSS VSS npn13G2 Nx=1 selft=0    ; Q8 unit; 8 times Q1 gives dVBE = VT ln 8, 54 mV at 27 C
+XQ8_13 vq8 vq8 VSS VSS npn13G2 Nx=1 selft=0    ; Q8 unit; 8 times Q1 gives dVBE = VT ln 8, 54 mV at 27 C
+XQ8_14 vq8 vq8 VSS VSS npn13G2 Nx=1 selft=0    ; Q8 unit; 8 times Q1 gives dVBE = VT ln 8, 54 mV at 27 C
+XQ8_15 vq8 vq8 VSS VSS npn13G2 Nx=1 selft=0    ; Q8 unit; 8 times Q1 gives dVBE = VT ln 8, 54 mV at 27 C
 
 * R1A and R1B, CTAT current VBE/R1
-XR1AK_0 va 1ak_1 VSS rppd w=1u l=40u b=0
-XR1AK_1 1ak_1 1ak_2 VSS rppd w=1u l=40u b=0
-XR1AK_2 1ak_2 1ak_3 VSS rppd w=1u l=40u b=0
-XR1AK_3 1ak_3 1ak_4 VSS rppd w=1u l=40u b=0
-XR1AK_4 1ak_4 1ak_5 VSS rppd w=1u l=40u b=0
-XR1AK_5 1ak_5 1ak_6 VSS rppd w=1u l=40u b=0
-XR1AK_6 1ak_6 1ak_7 VSS rppd w=1u l=40u b=0
-XR1AK_7 1ak_7 1ak_8 VSS rppd w=1u l=40u b=0
-XR1AK_8 1ak_8 1ak_9 VSS rppd w=1u l=40u b=0
-XR1AK_9 1ak_9 1ak_10 VSS rppd w=1u l=40u b=0
-XR1AK_10 1ak_10 1ak_11 VSS rppd w=1u l=40u b=0
-XR1AK_11 1ak_11 1ak_12 VSS rppd w=1u l=40u b=0
-XR1AK_12 1ak_12 1ak_13 VSS rppd w=1u l=40u b=0
-XR1AK_13 1ak_13 1ak_14 VSS rppd w=1u l=40u b=0
-XR1AK_14 1ak_14 1ak_15 VSS rppd w=1u l=40u b=0
-XR1AK_15 1ak_15 1ak_16 VSS rppd w=1u l=40u b=0
-XR1AK_16 1ak_16 1ak_17 VSS rppd w=1u l=40u b=0
-XR1AK_17 1ak_17 1ak_18 VSS rppd w=1u l=40u b=0
-XR1AK_18 1ak_18 1ak_19 VSS rppd w=1u l=40u b=0
-XR1AK_19 1ak_19 1ak_20 VSS rppd w=1u l=40u b=0
-XR1AK_20 1ak_20 1ak_21 VSS rppd w=1u l=40u b=0
-XR1AK_21 1ak_21 1ak_22 VSS rppd w=1u l=40u b=0
-XR1AK_22 1ak_22 1ak_23 VSS rppd w=1u l=40u b=0
-XR1AK_23 1ak_23 1ak_24 VSS rppd w=1u l=40u b=0
-XR1AK_24 1ak_24 1ak_25 VSS rppd w=1u l=40u b=0
-XR1AK_25 1ak_25 1ak_26 VSS rppd w=1u l=40u b=0
-XR1AK_26 1ak_26 1ak_27 VSS rppd w=1u l=40u b=0
-XR1AK_27 1ak_27 1ak_28 VSS rppd w=1u l=40u b=0
-XR1AK_28 1ak_28 1ak_29 VSS rppd w=1u l=40u b=0
-XR1AK_29 1ak_29 1ak_30 VSS rppd w=1u l=40u b=0
-XR1AK_30 1ak_30 1ak_31 VSS rppd w=1u l=40u b=0
-XR1AK_31 1ak_31 1ak_32 VSS rppd w=1u l=40u b=0
-XR1AK_32 1ak_32 1ak_33 VSS rppd w=1u l=40u b=0
-XR1AK_33 1ak_33 1ak_34 VSS rppd w=1u l=40u b=0
-XR1AK_34 1ak_34 r1a_m VSS rppd w=1u l=40u b=0
-XR1AU_0 r1a_m 1au_1 VSS rppd w=1u l=2u b=0
-XR1AU_1 1au_1 1au_2 VSS rppd w=1u l=2u b=0
-XR1AU_2 1au_2 1au_3 VSS rppd w=1u l=2u b=0
-XR1AU_3 1au_3 1au_4 VSS rppd w=1u l=2u b=0
-XR1AU_4 1au_4 1au_5 VSS rppd w=1u l=2u b=0
-XR1AU_5 1au_5 1au_6 VSS rppd w=1u l=2u b=0
-XR1AU_6 1au_6 1au_7 VSS rppd w=1u l=2u b=0
-XR1AU_7 1au_7 1au_8 VSS rppd w=1u l=2u b=0
-XR1AU_8 1au_8 VSS VSS rppd w=1u l=2u b=0
-XR1BK_0 vb 1bk_1 VSS rppd w=1u l=40u b=0
-XR1BK_1 1bk_1 1bk_2 VSS rppd w=1u l=40u b=0
-XR1BK_2 1bk_2 1bk_3 VSS rppd w=1u l=40u b=0
-XR1BK_3 1bk_3 1bk_4 VSS rppd w=1u l=40u b=0
-XR1BK_4 1bk_4 1bk_5 VSS rppd w=1u l=40u b=0
-XR1BK_5 1bk_5 1bk_6 VSS rppd w=1u l=40u b=0
-XR1BK_6 1bk_6 1bk_7 VSS rppd w=1u l=40u b=0
-XR1BK_7 1bk_7 1bk_8 VSS rppd w=1u l=40u b=0
-XR1BK_8 1bk_8 1bk_9 VSS rppd w=1u l=40u b=0
-XR1BK_9 1bk_9 1bk_10 VSS rppd w=1u l=40u b=0
-XR1BK_10 1bk_10 1bk_11 VSS rppd w=1u l=40u b=0
-XR1BK_11 1bk_11 1bk_12 VSS rppd w=1u l=40u b=0
-XR1BK_12 1bk_12 1bk_13 VSS rppd w=1u l=40u b=0
-XR1BK_13 1bk_13 1bk_14 VSS rppd w=1u l=40u b=0
-XR1BK_14 1bk_14 1bk_15 VSS rppd w=1u l=40u b=0
-XR1BK_15 1bk_15 1bk_16 VSS rppd w=1u l=40u b=0
-XR1BK_16 1bk_16 1bk_17 VSS rppd w=1u l=40u b=0
-XR1BK_17 1bk_17 1bk_18 VSS rppd w=1u l=40u b=0
-XR1BK_18 1bk_18 1bk_19 VSS rppd w=1u l=40u b=0
-XR1BK_19 1bk_19 1bk_20 VSS rppd w=1u l=40u b=0
-XR1BK_20 1bk_20 1bk_21 VSS rppd w=1u l=40u b=0
-XR1BK_21 1bk_21 1bk_22 VSS rppd w=1u l=40u b=0
-XR1BK_22 1bk_22 1bk_23 VSS rppd w=1u l=40u b=0
-XR1BK_23 1bk_23 1bk_24 VSS rppd w=1u l=40u b=0
-XR1BK_24 1bk_24 1bk_25 VSS rppd w=1u l=40u b=0
-XR1BK_25 1bk_25 1bk_26 VSS rppd w=1u l=40u b=0
-XR1BK_26 1bk_26 1bk_27 VSS rppd w=1u l=40u b=0
-XR1BK_27 1bk_27 1bk_28 VSS rppd w=1u l=40u b=0
-XR1BK_28 1bk_28 1bk_29 VSS rppd w=1u l=40u b=0
-XR1BK_29 1bk_29 1bk_30 VSS rppd w=1u l=40u b=0
-XR1BK_30 1bk_30 1bk_31 VSS rppd w=1u l=40u b=0
-XR1BK_31 1bk_31 1bk_32 VSS rppd w=1u l=40u b=0
-XR1BK_32 1bk_32 1bk_33 VSS rppd w=1u l=40u b=0
-XR1BK_33 1bk_33 1bk_34 VSS rppd w=1u l=40u b=0
-XR1BK_34 1bk_34 r1b_m VSS rppd w=1u l=40u b=0
-XR1BU_0 r1b_m 1bu_1 VSS rppd w=1u l=2u b=0
-XR1BU_1 1bu_1 1bu_2 VSS rppd w=1u l=2u b=0
-XR1BU_2 1bu_2 1bu_3 VSS rppd w=1u l=2u b=0
-XR1BU_3 1bu_3 1bu_4 VSS rppd w=1u l=2u b=0
-XR1BU_4 1bu_4 1bu_5 VSS rppd w=1u l=2u b=0
-XR1BU_5 1bu_5 1bu_6 VSS rppd w=1u l=2u b=0
-XR1BU_6 1bu_6 1bu_7 VSS rppd w=1u l=2u b=0
-XR1BU_7 1bu_7 1bu_8 VSS rppd w=1u l=2u b=0
-XR1BU_8 1bu_8 VSS VSS rppd w=1u l=2u b=0
+XR1AK_0 va 1ak_1 VSS rppd w=1u l=40u b=0    ; R1A unit, 10.3 kohm, long for matching
+XR1AK_1 1ak_1 1ak_2 VSS rppd w=1u l=40u b=0    ; R1A unit, 10.3 kohm, long for matching
+XR1AK_2 1ak_2 1ak_3 VSS rppd w=1u l=40u b=0    ; R1A unit, 10.3 kohm, long for matching
+XR1AK_3 1ak_3 1ak_4 VSS rppd w=1u l=40u b=0    ; R1A unit, 10.3 kohm, long for matching
+XR1AK_4 1ak_4 1ak_5 VSS rppd w=1u l=40u b=0    ; R1A unit, 10.3 kohm, long for matching
+XR1AK_5 1ak_5 1ak_6 VSS rppd w=1u l=40u b=0    ; R1A unit, 10.3 kohm, long for matching
+XR1AK_6 1ak_6 1ak_7 VSS rppd w=1u l=40u b=0    ; R1A unit, 10.3 kohm, long for matching
+XR1AK_7 1ak_7 1ak_8 VSS rppd w=1u l=40u b=0    ; R1A unit, 10.3 kohm, long for matching
+XR1AK_8 1ak_8 1ak_9 VSS rppd w=1u l=40u b=0    ; R1A unit, 10.3 kohm, long for matching
+XR1AK_9 1ak_9 1ak_10 VSS rppd w=1u l=40u b=0    ; R1A unit, 10.3 kohm, long for matching
+XR1AK_10 1ak_10 1ak_11 VSS rppd w=1u l=40u b=0    ; R1A unit, 10.3 kohm, long for matching
+XR1AK_11 1ak_11 1ak_12 VSS rppd w=1u l=40u b=0    ; R1A unit, 10.3 kohm, long for matching
+XR1AK_12 1ak_12 1ak_13 VSS rppd w=1u l=40u b=0    ; R1A unit, 10.3 kohm, long for matching
+XR1AK_13 1ak_13 1ak_14 VSS rppd w=1u l=40u b=0    ; R1A unit, 10.3 kohm, long for matching
+XR1AK_14 1ak_14 1ak_15 VSS rppd w=1u l=40u b=0    ; R1A unit, 10.3 kohm, long for matching
+XR1AK_15 1ak_15 1ak_16 VSS rppd w=1u l=40u b=0    ; R1A unit, 10.3 kohm, long for matching
+XR1AK_16 1ak_16 1ak_17 VSS rppd w=1u l=40u b=0    ; R1A unit, 10.3 kohm, long for matching
+XR1AK_17 1ak_17 1ak_18 VSS rppd w=1u l=40u b=0    ; R1A unit, 10.3 kohm, long for matching
+XR1AK_18 1ak_18 1ak_19 VSS rppd w=1u l=40u b=0    ; R1A unit, 10.3 kohm, long for matching
+XR1AK_19 1ak_19 1ak_20 VSS rppd w=1u l=40u b=0    ; R1A unit, 10.3 kohm, long for matching
+XR1AK_20 1ak_20 1ak_21 VSS rppd w=1u l=40u b=0    ; R1A unit, 10.3 kohm, long for matching
+XR1AK_21 1ak_21 1ak_22 VSS rppd w=1u l=40u b=0    ; R1A unit, 10.3 kohm, long for matching
+XR1AK_22 1ak_22 1ak_23 VSS rppd w=1u l=40u b=0    ; R1A unit, 10.3 kohm, long for matching
+XR1AK_23 1ak_23 1ak_24 VSS rppd w=1u l=40u b=0    ; R1A unit, 10.3 kohm, long for matching
+XR1AK_24 1ak_24 1ak_25 VSS rppd w=1u l=40u b=0    ; R1A unit, 10.3 kohm, long for matching
+XR1AK_25 1ak_25 1ak_26 VSS rppd w=1u l=40u b=0    ; R1A unit, 10.3 kohm, long for matching
+XR1AK_26 1ak_26 1ak_27 VSS rppd w=1u l=40u b=0    ; R1A unit, 10.3 kohm, long for matching
+XR1AK_27 1ak_27 1ak_28 VSS rppd w=1u l=40u b=0    ; R1A unit, 10.3 kohm, long for matching
+XR1AK_28 1ak_28 1ak_29 VSS rppd w=1u l=40u b=0    ; R1A unit, 10.3 kohm, long for matching
+XR1AK_29 1ak_29 1ak_30 VSS rppd w=1u l=40u b=0    ; R1A unit, 10.3 kohm, long for matching
+XR1AK_30 1ak_30 1ak_31 VSS rppd w=1u l=40u b=0    ; R1A unit, 10.3 kohm, long for matching
+XR1AK_31 1ak_31 1ak_32 VSS rppd w=1u l=40u b=0    ; R1A unit, 10.3 kohm, long for matching
+XR1AK_32 1ak_32 1ak_33 VSS rppd w=1u l=40u b=0    ; R1A unit, 10.3 kohm, long for matching
+XR1AK_33 1ak_33 1ak_34 VSS rppd w=1u l=40u b=0    ; R1A unit, 10.3 kohm, long for matching
+XR1AK_34 1ak_34 r1a_m VSS rppd w=1u l=40u b=0    ; R1A unit, 10.3 kohm, long for matching
+XR1AU_0 r1a_m 1au_1 VSS rppd w=1u l=2u b=0    ; R1A fine part, sets the CTAT share
+XR1AU_1 1au_1 1au_2 VSS rppd w=1u l=2u b=0    ; R1A fine part, sets the CTAT share
+XR1AU_2 1au_2 1au_3 VSS rppd w=1u l=2u b=0    ; R1A fine part, sets the CTAT share
+XR1AU_3 1au_3 1au_4 VSS rppd w=1u l=2u b=0    ; R1A fine part, sets the CTAT share
+XR1AU_4 1au_4 1au_5 VSS rppd w=1u l=2u b=0    ; R1A fine part, sets the CTAT share
+XR1AU_5 1au_5 1au_6 VSS rppd w=1u l=2u b=0    ; R1A fine part, sets the CTAT share
+XR1AU_6 1au_6 1au_7 VSS rppd w=1u l=2u b=0    ; R1A fine part, sets the CTAT share
+XR1AU_7 1au_7 1au_8 VSS rppd w=1u l=2u b=0    ; R1A fine part, sets the CTAT share
+XR1AU_8 1au_8 VSS VSS rppd w=1u l=2u b=0    ; R1A fine part, sets the CTAT share
+XR1BK_0 vb 1bk_1 VSS rppd w=1u l=40u b=0    ; R1B unit, as R1A
+XR1BK_1 1bk_1 1bk_2 VSS rppd w=1u l=40u b=0    ; R1B unit, as R1A
+XR1BK_2 1bk_2 1bk_3 VSS rppd w=1u l=40u b=0    ; R1B unit, as R1A
+XR1BK_3 1bk_3 1bk_4 VSS rppd w=1u l=40u b=0    ; R1B unit, as R1A
+XR1BK_4 1bk_4 1bk_5 VSS rppd w=1u l=40u b=0    ; R1B unit, as R1A
+XR1BK_5 1bk_5 1bk_6 VSS rppd w=1u l=40u b=0    ; R1B unit, as R1A
+XR1BK_6 1bk_6 1bk_7 VSS rppd w=1u l=40u b=0    ; R1B unit, as R1A
+XR1BK_7 1bk_7 1bk_8 VSS rppd w=1u l=40u b=0    ; R1B unit, as R1A
+XR1BK_8 1bk_8 1bk_9 VSS rppd w=1u l=40u b=0    ; R1B unit, as R1A
+XR1BK_9 1bk_9 1bk_10 VSS rppd w=1u l=40u b=0    ; R1B unit, as R1A
+XR1BK_10 1bk_10 1bk_11 VSS rppd w=1u l=40u b=0    ; R1B unit, as R1A
+XR1BK_11 1bk_11 1bk_12 VSS rppd w=1u l=40u b=0    ; R1B unit, as R1A
+XR1BK_12 1bk_12 1bk_13 VSS rppd w=1u l=40u b=0    ; R1B unit, as R1A
+XR1BK_13 1bk_13 1bk_14 VSS rppd w=1u l=40u b=0    ; R1B unit, as R1A
+XR1BK_14 1bk_14 1bk_15 VSS rppd w=1u l=40u b=0    ; R1B unit, as R1A
+XR1BK_15 1bk_15 1bk_16 VSS rppd w=1u l=40u b=0    ; R1B unit, as R1A
+XR1BK_16 1bk_16 1bk_17 VSS rppd w=1u l=40u b=0    ; R1B unit, as R1A
+XR1BK_17 1bk_17 1bk_18 VSS rppd w=1u l=40u b=0    ; R1B unit, as R1A
+XR1BK_18 1bk_18 1bk_19 VSS rppd w=1u l=40u b=0    ; R1B unit, as R1A
+XR1BK_19 1bk_19 1bk_20 VSS rppd w=1u l=40u b=0    ; R1B unit, as R1A
+XR1BK_20 1bk_20 1bk_21 VSS rppd w=1u l=40u b=0    ; R1B unit, as R1A
+XR1BK_21 1bk_21 1bk_22 VSS rppd w=1u l=40u b=0    ; R1B unit, as R1A
+XR1BK_22 1bk_22 1bk_23 VSS rppd w=1u l=40u b=0    ; R1B unit, as R1A
+XR1BK_23 1bk_23 1bk_24 VSS rppd w=1u l=40u b=0    ; R1B unit, as R1A
+XR1BK_24 1bk_24 1bk_25 VSS rppd w=1u l=40u b=0    ; R1B unit, as R1A
+XR1BK_25 1bk_25 1bk_26 VSS rppd w=1u l=40u b=0    ; R1B unit, as R1A
+XR1BK_26 1bk_26 1bk_27 VSS rppd w=1u l=40u b=0    ; R1B unit, as R1A
+XR1BK_27 1bk_27 1bk_28 VSS rppd w=1u l=40u b=0    ; R1B unit, as R1A
+XR1BK_28 1bk_28 1bk_29 VSS rppd w=1u l=40u b=0    ; R1B unit, as R1A
+XR1BK_29 1bk_29 1bk_30 VSS rppd w=1u l=40u b=0    ; R1B unit, as R1A
+XR1BK_30 1bk_30 1bk_31 VSS rppd w=1u l=40u b=0    ; R1B unit, as R1A
+XR1BK_31 1bk_31 1bk_32 VSS rppd w=1u l=40u b=0    ; R1B unit, as R1A
+XR1BK_32 1bk_32 1bk_33 VSS rppd w=1u l=40u b=0    ; R1B unit, as R1A
+XR1BK_33 1bk_33 1bk_34 VSS rppd w=1u l=40u b=0    ; R1B unit, as R1A
+XR1BK_34 1bk_34 r1b_m VSS rppd w=1u l=40u b=0    ; R1B unit, as R1A
+XR1BU_0 r1b_m 1bu_1 VSS rppd w=1u l=2u b=0    ; R1B fine part, as R1A
+XR1BU_1 1bu_1 1bu_2 VSS rppd w=1u l=2u b=0    ; R1B fine part, as R1A
+XR1BU_2 1bu_2 1bu_3 VSS rppd w=1u l=2u b=0    ; R1B fine part, as R1A
+XR1BU_3 1bu_3 1bu_4 VSS rppd w=1u l=2u b=0    ; R1B fine part, as R1A
+XR1BU_4 1bu_4 1bu_5 VSS rppd w=1u l=2u b=0    ; R1B fine part, as R1A
+XR1BU_5 1bu_5 1bu_6 VSS rppd w=1u l=2u b=0    ; R1B fine part, as R1A
+XR1BU_6 1bu_6 1bu_7 VSS rppd w=1u l=2u b=0    ; R1B fine part, as R1A
+XR1BU_7 1bu_7 1bu_8 VSS rppd w=1u l=2u b=0    ; R1B fine part, as R1A
+XR1BU_8 1bu_8 VSS VSS rppd w=1u l=2u b=0    ; R1B fine part, as R1A
 
 * R3, output resistor for VBG
-XR3K_0 vbg 3k_1 VSS rppd w=1u l=40u b=0
-XR3K_1 3k_1 3k_2 VSS rppd w=1u l=40u b=0
-XR3K_2 3k_2 3k_3 VSS rppd w=1u l=40u b=0
-XR3K_3 3k_3 3k_4 VSS rppd w=1u l=40u b=0
-XR3K_4 3k_4 3k_5 VSS rppd w=1u l=40u b=0
-XR3K_5 3k_5 3k_6 VSS rppd w=1u l=40u b=0
-XR3K_6 3k_6 3k_7 VSS rppd w=1u l=40u b=0
-XR3K_7 3k_7 3k_8 VSS rppd w=1u l=40u b=0
-XR3K_8 3k_8 3k_9 VSS rppd w=1u l=40u b=0
-XR3K_9 3k_9 3k_10 VSS rppd w=1u l=40u b=0
-XR3K_10 3k_10 3k_11 VSS rppd w=1u l=40u b=0
-XR3K_11 3k_11 3k_12 VSS rppd w=1u l=40u b=0
-XR3K_12 3k_12 3k_13 VSS rppd w=1u l=40u b=0
-XR3K_13 3k_13 3k_14 VSS rppd w=1u l=40u b=0
-XR3K_14 3k_14 3k_15 VSS rppd w=1u l=40u b=0
-XR3K_15 3k_15 3k_16 VSS rppd w=1u l=40u b=0
-XR3K_16 3k_16 3k_17 VSS rppd w=1u l=40u b=0
-XR3K_17 3k_17 3k_18 VSS rppd w=1u l=40u b=0
-XR3K_18 3k_18 3k_19 VSS rppd w=1u l=40u b=0
-XR3K_19 3k_19 r3_m VSS rppd w=1u l=40u b=0
-XR3U_0 r3_m VSS VSS rppd w=1u l=2u b=0
+XR3K_0 vbg 3k_1 VSS rppd w=1u l=40u b=0    ; R3 unit, sets VBG from the mirrored current
+XR3K_1 3k_1 3k_2 VSS rppd w=1u l=40u b=0    ; R3 unit, sets VBG from the mirrored current
+XR3K_2 3k_2 3k_3 VSS rppd w=1u l=40u b=0    ; R3 unit, sets VBG from the mirrored current
+XR3K_3 3k_3 3k_4 VSS rppd w=1u l=40u b=0    ; R3 unit, sets VBG from the mirrored current
+XR3K_4 3k_4 3k_5 VSS rppd w=1u l=40u b=0    ; R3 unit, sets VBG from the mirrored current
+XR3K_5 3k_5 3k_6 VSS rppd w=1u l=40u b=0    ; R3 unit, sets VBG from the mirrored current
+XR3K_6 3k_6 3k_7 VSS rppd w=1u l=40u b=0    ; R3 unit, sets VBG from the mirrored current
+XR3K_7 3k_7 3k_8 VSS rppd w=1u l=40u b=0    ; R3 unit, sets VBG from the mirrored current
+XR3K_8 3k_8 3k_9 VSS rppd w=1u l=40u b=0    ; R3 unit, sets VBG from the mirrored current
+XR3K_9 3k_9 3k_10 VSS rppd w=1u l=40u b=0    ; R3 unit, sets VBG from the mirrored current
+XR3K_10 3k_10 3k_11 VSS rppd w=1u l=40u b=0    ; R3 unit, sets VBG from the mirrored current
+XR3K_11 3k_11 3k_12 VSS rppd w=1u l=40u b=0    ; R3 unit, sets VBG from the mirrored current
+XR3K_12 3k_12 3k_13 VSS rppd w=1u l=40u b=0    ; R3 unit, sets VBG from the mirrored current
+XR3K_13 3k_13 3k_14 VSS rppd w=1u l=40u b=0    ; R3 unit, sets VBG from the mirrored current
+XR3K_14 3k_14 3k_15 VSS rppd w=1u l=40u b=0    ; R3 unit, sets VBG from the mirrored current
+XR3K_15 3k_15 3k_16 VSS rppd w=1u l=40u b=0    ; R3 unit, sets VBG from the mirrored current
+XR3K_16 3k_16 3k_17 VSS rppd w=1u l=40u b=0    ; R3 unit, sets VBG from the mirrored current
+XR3K_17 3k_17 3k_18 VSS rppd w=1u l=40u b=0    ; R3 unit, sets VBG from the mirrored current
+XR3K_18 3k_18 3k_19 VSS rppd w=1u l=40u b=0    ; R3 unit, sets VBG from the mirrored current
+XR3K_19 3k_19 r3_m VSS rppd w=1u l=40u b=0    ; R3 unit, sets VBG from the mirrored current
+XR3U_0 r3_m VSS VSS rppd w=1u l=2u b=0    ; R3 fine part
 
-* R0 fixed part
-XR0K_0 vb 0k_1 VSS rppd w=1u l=40u b=0
-XR0K_1 0k_1 0k_2 VSS rppd w=1u l=40u b=0
-XR0K_2 0k_2 0k_3 VSS rppd w=1u l=40u b=0
-XR0K_3 0k_3 seg0 VSS rppd w=1u l=40u b=0
+* R0 fixed part, 71 Ru: a fixed part of long units would move R0 / Ru by 1% between
+* the resistor corners (their heads differ), and the trim law with it
+XR0U_0 vb 0u_1 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_1 0u_1 0u_2 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_2 0u_2 0u_3 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_3 0u_3 0u_4 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_4 0u_4 0u_5 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_5 0u_5 0u_6 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_6 0u_6 0u_7 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_7 0u_7 0u_8 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_8 0u_8 0u_9 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_9 0u_9 0u_10 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_10 0u_10 0u_11 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_11 0u_11 0u_12 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_12 0u_12 0u_13 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_13 0u_13 0u_14 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_14 0u_14 0u_15 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_15 0u_15 0u_16 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_16 0u_16 0u_17 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_17 0u_17 0u_18 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_18 0u_18 0u_19 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_19 0u_19 0u_20 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_20 0u_20 0u_21 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_21 0u_21 0u_22 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_22 0u_22 0u_23 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_23 0u_23 0u_24 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_24 0u_24 0u_25 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_25 0u_25 0u_26 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_26 0u_26 0u_27 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_27 0u_27 0u_28 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_28 0u_28 0u_29 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_29 0u_29 0u_30 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_30 0u_30 0u_31 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_31 0u_31 0u_32 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_32 0u_32 0u_33 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_33 0u_33 0u_34 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_34 0u_34 0u_35 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_35 0u_35 0u_36 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_36 0u_36 0u_37 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_37 0u_37 0u_38 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_38 0u_38 0u_39 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_39 0u_39 0u_40 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_40 0u_40 0u_41 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_41 0u_41 0u_42 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_42 0u_42 0u_43 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_43 0u_43 0u_44 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_44 0u_44 0u_45 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_45 0u_45 0u_46 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_46 0u_46 0u_47 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_47 0u_47 0u_48 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_48 0u_48 0u_49 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_49 0u_49 0u_50 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_50 0u_50 0u_51 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_51 0u_51 0u_52 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_52 0u_52 0u_53 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_53 0u_53 0u_54 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_54 0u_54 0u_55 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_55 0u_55 0u_56 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_56 0u_56 0u_57 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_57 0u_57 0u_58 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_58 0u_58 0u_59 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_59 0u_59 0u_60 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_60 0u_60 0u_61 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_61 0u_61 0u_62 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_62 0u_62 0u_63 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_63 0u_63 0u_64 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_64 0u_64 0u_65 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_65 0u_65 0u_66 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_66 0u_66 0u_67 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_67 0u_67 0u_68 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_68 0u_68 0u_69 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_69 0u_69 0u_70 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+XR0U_70 0u_70 seg0 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
 
 * R0 trim segments of 1, 2, 4, 8 and 16 Ru
 * Each bit has a pass switch in series with its segment and a bypass switch across
 * both, so exactly one switch of each bit conducts at every code.
-XRT0_0 seg0 segp0 VSS rppd w=1u l=2u b=0
-XMP0 segp0 tg0 seg1 seg0 sg13_lv_pmos w=160u l=0.13u ng=32 as=27p ad=27p ps=336u pd=336u
-XMB0 seg0 tgb0 seg1 seg0 sg13_lv_pmos w=160u l=0.13u ng=32 as=27p ad=27p ps=336u pd=336u
-XRT1_0 seg1 t1_1 VSS rppd w=1u l=2u b=0
-XRT1_1 t1_1 segp1 VSS rppd w=1u l=2u b=0
-XMP1 segp1 tg1 seg2 seg1 sg13_lv_pmos w=160u l=0.13u ng=32 as=27p ad=27p ps=336u pd=336u
-XMB1 seg1 tgb1 seg2 seg1 sg13_lv_pmos w=160u l=0.13u ng=32 as=27p ad=27p ps=336u pd=336u
-XRT2_0 seg2 t2_1 VSS rppd w=1u l=2u b=0
-XRT2_1 t2_1 t2_2 VSS rppd w=1u l=2u b=0
-XRT2_2 t2_2 t2_3 VSS rppd w=1u l=2u b=0
-XRT2_3 t2_3 segp2 VSS rppd w=1u l=2u b=0
-XMP2 segp2 tg2 seg3 seg2 sg13_lv_pmos w=160u l=0.13u ng=32 as=27p ad=27p ps=336u pd=336u
-XMB2 seg2 tgb2 seg3 seg2 sg13_lv_pmos w=160u l=0.13u ng=32 as=27p ad=27p ps=336u pd=336u
-XRT3_0 seg3 t3_1 VSS rppd w=1u l=2u b=0
-XRT3_1 t3_1 t3_2 VSS rppd w=1u l=2u b=0
-XRT3_2 t3_2 t3_3 VSS rppd w=1u l=2u b=0
-XRT3_3 t3_3 t3_4 VSS rppd w=1u l=2u b=0
-XRT3_4 t3_4 t3_5 VSS rppd w=1u l=2u b=0
-XRT3_5 t3_5 t3_6 VSS rppd w=1u l=2u b=0
-XRT3_6 t3_6 t3_7 VSS rppd w=1u l=2u b=0
-XRT3_7 t3_7 segp3 VSS rppd w=1u l=2u b=0
-XMP3 segp3 tg3 seg4 seg3 sg13_lv_pmos w=160u l=0.13u ng=32 as=27p ad=27p ps=336u pd=336u
-XMB3 seg3 tgb3 seg4 seg3 sg13_lv_pmos w=160u l=0.13u ng=32 as=27p ad=27p ps=336u pd=336u
-XRT4_0 seg4 t4_1 VSS rppd w=1u l=2u b=0
-XRT4_1 t4_1 t4_2 VSS rppd w=1u l=2u b=0
-XRT4_2 t4_2 t4_3 VSS rppd w=1u l=2u b=0
-XRT4_3 t4_3 t4_4 VSS rppd w=1u l=2u b=0
-XRT4_4 t4_4 t4_5 VSS rppd w=1u l=2u b=0
-XRT4_5 t4_5 t4_6 VSS rppd w=1u l=2u b=0
-XRT4_6 t4_6 t4_7 VSS rppd w=1u l=2u b=0
-XRT4_7 t4_7 t4_8 VSS rppd w=1u l=2u b=0
-XRT4_8 t4_8 t4_9 VSS rppd w=1u l=2u b=0
-XRT4_9 t4_9 t4_10 VSS rppd w=1u l=2u b=0
-XRT4_10 t4_10 t4_11 VSS rppd w=1u l=2u b=0
-XRT4_11 t4_11 t4_12 VSS rppd w=1u l=2u b=0
-XRT4_12 t4_12 t4_13 VSS rppd w=1u l=2u b=0
-XRT4_13 t4_13 t4_14 VSS rppd w=1u l=2u b=0
-XRT4_14 t4_14 t4_15 VSS rppd w=1u l=2u b=0
-XRT4_15 t4_15 segp4 VSS rppd w=1u l=2u b=0
-XMP4 segp4 tg4 vq8 seg4 sg13_lv_pmos w=160u l=0.13u ng=32 as=27p ad=27p ps=336u pd=336u
-XMB4 seg4 tgb4 vq8 seg4 sg13_lv_pmos w=160u l=0.13u ng=32 as=27p ad=27p ps=336u pd=336u
+XRT0_0 seg0 segp0 VSS rppd w=1u l=2u b=0    ; trim bit 0 unit, one LSB
+XMP0 segp0 tg0 seg1 seg0 sg13_lv_pmos w=320u l=0.13u ng=64 as=54p ad=54p ps=672u pd=672u    ; pass switch, wide for a small on-resistance spread
+XMB0 seg0 tgb0 seg1 seg0 sg13_lv_pmos w=320u l=0.13u ng=64 as=54p ad=54p ps=672u pd=672u    ; bypass switch, as the pass switch
+XRT1_0 seg1 t1_1 VSS rppd w=1u l=2u b=0    ; trim bit 1 unit, one LSB
+XRT1_1 t1_1 segp1 VSS rppd w=1u l=2u b=0    ; trim bit 1 unit, one LSB
+XMP1 segp1 tg1 seg2 seg1 sg13_lv_pmos w=320u l=0.13u ng=64 as=54p ad=54p ps=672u pd=672u    ; pass switch, wide for a small on-resistance spread
+XMB1 seg1 tgb1 seg2 seg1 sg13_lv_pmos w=320u l=0.13u ng=64 as=54p ad=54p ps=672u pd=672u    ; bypass switch, as the pass switch
+XRT2_0 seg2 t2_1 VSS rppd w=1u l=2u b=0    ; trim bit 2 unit, one LSB
+XRT2_1 t2_1 t2_2 VSS rppd w=1u l=2u b=0    ; trim bit 2 unit, one LSB
+XRT2_2 t2_2 t2_3 VSS rppd w=1u l=2u b=0    ; trim bit 2 unit, one LSB
+XRT2_3 t2_3 segp2 VSS rppd w=1u l=2u b=0    ; trim bit 2 unit, one LSB
+XMP2 segp2 tg2 seg3 seg2 sg13_lv_pmos w=320u l=0.13u ng=64 as=54p ad=54p ps=672u pd=672u    ; pass switch, wide for a small on-resistance spread
+XMB2 seg2 tgb2 seg3 seg2 sg13_lv_pmos w=320u l=0.13u ng=64 as=54p ad=54p ps=672u pd=672u    ; bypass switch, as the pass switch
+XRT3_0 seg3 t3_1 VSS rppd w=1u l=2u b=0    ; trim bit 3 unit, one LSB
+XRT3_1 t3_1 t3_2 VSS rppd w=1u l=2u b=0    ; trim bit 3 unit, one LSB
+XRT3_2 t3_2 t3_3 VSS rppd w=1u l=2u b=0    ; trim bit 3 unit, one LSB
+XRT3_3 t3_3 t3_4 VSS rppd w=1u l=2u b=0    ; trim bit 3 unit, one LSB
+XRT3_4 t3_4 t3_5 VSS rppd w=1u l=2u b=0    ; trim bit 3 unit, one LSB
+XRT3_5 t3_5 t3_6 VSS rppd w=1u l=2u b=0    ; trim bit 3 unit, one LSB
+XRT3_6 t3_6 t3_7 VSS rppd w=1u l=2u b=0    ; trim bit 3 unit, one LSB
+XRT3_7 t3_7 segp3 VSS rppd w=1u l=2u b=0    ; trim bit 3 unit, one LSB
+XMP3 segp3 tg3 seg4 seg3 sg13_lv_pmos w=320u l=0.13u ng=64 as=54p ad=54p ps=672u pd=672u    ; pass switch, wide for a small on-resistance spread
+XMB3 seg3 tgb3 seg4 seg3 sg13_lv_pmos w=320u l=0.13u ng=64 as=54p ad=54p ps=672u pd=672u    ; bypass switch, as the pass switch
+XRT4_0 seg4 t4_1 VSS rppd w=1u l=2u b=0    ; trim bit 4 unit, one LSB
+XRT4_1 t4_1 t4_2 VSS rppd w=1u l=2u b=0    ; trim bit 4 unit, one LSB
+XRT4_2 t4_2 t4_3 VSS rppd w=1u l=2u b=0    ; trim bit 4 unit, one LSB
+XRT4_3 t4_3 t4_4 VSS rppd w=1u l=2u b=0    ; trim bit 4 unit, one LSB
+XRT4_4 t4_4 t4_5 VSS rppd w=1u l=2u b=0    ; trim bit 4 unit, one LSB
+XRT4_5 t4_5 t4_6 VSS rppd w=1u l=2u b=0    ; trim bit 4 unit, one LSB
+XRT4_6 t4_6 t4_7 VSS rppd w=1u l=2u b=0    ; trim bit 4 unit, one LSB
+XRT4_7 t4_7 t4_8 VSS rppd w=1u l=2u b=0    ; trim bit 4 unit, one LSB
+XRT4_8 t4_8 t4_9 VSS rppd w=1u l=2u b=0    ; trim bit 4 unit, one LSB
+XRT4_9 t4_9 t4_10 VSS rppd w=1u l=2u b=0    ; trim bit 4 unit, one LSB
+XRT4_10 t4_10 t4_11 VSS rppd w=1u l=2u b=0    ; trim bit 4 unit, one LSB
+XRT4_11 t4_11 t4_12 VSS rppd w=1u l=2u b=0    ; trim bit 4 unit, one LSB
+XRT4_12 t4_12 t4_13 VSS rppd w=1u l=2u b=0    ; trim bit 4 unit, one LSB
+XRT4_13 t4_13 t4_14 VSS rppd w=1u l=2u b=0    ; trim bit 4 unit, one LSB
+XRT4_14 t4_14 t4_15 VSS rppd w=1u l=2u b=0    ; trim bit 4 unit, one LSB
+XRT4_15 t4_15 segp4 VSS rppd w=1u l=2u b=0    ; trim bit 4 unit, one LSB
+XMP4 segp4 tg4 vq8 seg4 sg13_lv_pmos w=320u l=0.13u ng=64 as=54p ad=54p ps=672u pd=672u    ; pass switch, wide for a small on-resistance spread
+XMB4 seg4 tgb4 vq8 seg4 sg13_lv_pmos w=320u l=0.13u ng=64 as=54p ad=54p ps=672u pd=672u    ; bypass switch, as the pass switch
 
 * OTA input pair, drawn with the core for matching
-XMNA nd1 va ntail VSS sg13_lv_nmos w=10u l=34u ng=1 as=3.4p ad=3.4p ps=21u pd=21u
-XMNB nd2 vb ntail VSS sg13_lv_nmos w=10u l=34u ng=1 as=3.4p ad=3.4p ps=21u pd=21u
+XMNA nd1 va ntail VSS sg13_lv_nmos w=10u l=34u ng=1 as=3.4p ad=3.4p ps=21u pd=21u    ; 340 um2 for offset, long L for low gm noise
+XMNB nd2 vb ntail VSS sg13_lv_nmos w=10u l=34u ng=1 as=3.4p ad=3.4p ps=21u pd=21u    ; as XMNA
 
 * wire loads
 XCPA va VSS cparasitic c=20f

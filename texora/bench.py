@@ -36,19 +36,35 @@ echo "vout_mv = $&vout_mv"
 echo "vr0_mv = $&vr0_mv"
 """
 
-# The sweep runs from the hot end down. Swept upward from -40 C at slow_cold, the
-# continuation left the settled branch near -35 C; the downward sweep agreed with
-# separate operating points at every temperature.
-SWEEP = OP + """dc temp 85 -40 -5
-let vout = v(vref)*1000
-let vr0 = (v(xdut.xref.vb)-v(xdut.xref.vq8))*1000
+# The sweep starts from a settled operating point at 25 C and runs out to each end, so that
+# every point continues from a settled neighbour 5 C away. Swept upward from -40 C at
+# slow_cold, the continuation left the settled branch near -35 C; a sweep started cold at
+# 85 C failed to converge for one mismatch sample at tt.
+SWEEP = OP + """dc temp 25 85 5
+let up = v(vref)*1000
+let up_r0 = (v(xdut.xref.vb)-v(xdut.xref.vq8))*1000
+set up_plot = $curplot
+dc temp 25 -40 -5
+let down = v(vref)*1000
+let down_r0 = (v(xdut.xref.vb)-v(xdut.xref.vq8))*1000
+* printed from 85 C down: the upward sweep reversed, without its 25 C point, then the downward one
+let top = length({$up_plot}.up) - 1
 let index = 0
-while index < length(vout)
-  let value = vout[index]
-  let drop = vr0[index]
+while index < top
+  let value = {$up_plot}.up[top - index]
+  let drop = {$up_plot}.up_r0[top - index]
   echo "vout_t$&index = $&value"
   echo "vr0_t$&index = $&drop"
   let index = index + 1
+end
+let k = 0
+while k < length(down)
+  let value = down[k]
+  let drop = down_r0[k]
+  echo "vout_t$&index = $&value"
+  echo "vr0_t$&index = $&drop"
+  let index = index + 1
+  let k = k + 1
 end
 """
 

@@ -9,15 +9,15 @@ N_R1 = 35               # R1 = 35 RK and 9 Ru set the CTAT current against R0 fo
 N_R1_RU = 9
 N_R3 = 20               # R3 = 20 RK and 1 Ru put VBG near 595 mV at code 16
 N_R3_RU = 1
-N_R0_RK = 4             # fixed part of R0
+N_R0_RU = 71            # fixed part of R0, in Ru units so that R0 / Ru holds over the resistor corners
 N_Q1 = 2
 N_Q8 = 16
-SWITCH = "w=160u l=0.13u ng=32 as=27p ad=27p ps=336u pd=336u"
+SWITCH = "w=320u l=0.13u ng=64 as=54p ad=54p ps=672u pd=672u"
 
 
-def chain(name, start, end, count, size):
+def chain(name, start, end, count, size, why):
     nodes = [start] + [f"{name.lower()}_{k}" for k in range(1, count)] + [end]
-    return [f"XR{name}_{k} {nodes[k]} {nodes[k + 1]} VSS rppd {size}" for k in range(count)]
+    return [f"XR{name}_{k} {nodes[k]} {nodes[k + 1]} VSS rppd {size}    ; {why}" for k in range(count)]
 
 
 def main():
@@ -29,33 +29,34 @@ def main():
         "",
         "* Q1, two npn units as diodes; 1:8 against Q8",
     ]
-    lines += [f"XQ1_{k} va va VSS VSS npn13G2 Nx=1 selft=0" for k in range(N_Q1)]
+    lines += [f"XQ1_{k} va va VSS VSS npn13G2 Nx=1 selft=0    ; Q1 unit; selft=0 so the npn starts at zero current" for k in range(N_Q1)]
     lines += ["", "* Q8, sixteen npn units as diodes"]
-    lines += [f"XQ8_{k} vq8 vq8 VSS VSS npn13G2 Nx=1 selft=0" for k in range(N_Q8)]
+    lines += [f"XQ8_{k} vq8 vq8 VSS VSS npn13G2 Nx=1 selft=0    ; Q8 unit; 8 times Q1 gives dVBE = VT ln 8, 54 mV at 27 C" for k in range(N_Q8)]
     lines += ["", "* R1A and R1B, CTAT current VBE/R1"]
-    lines += chain("1AK", "va", "r1a_m", N_R1, RK)
-    lines += chain("1AU", "r1a_m", "VSS", N_R1_RU, RU)
-    lines += chain("1BK", "vb", "r1b_m", N_R1, RK)
-    lines += chain("1BU", "r1b_m", "VSS", N_R1_RU, RU)
+    lines += chain("1AK", "va", "r1a_m", N_R1, RK, "R1A unit, 10.3 kohm, long for matching")
+    lines += chain("1AU", "r1a_m", "VSS", N_R1_RU, RU, "R1A fine part, sets the CTAT share")
+    lines += chain("1BK", "vb", "r1b_m", N_R1, RK, "R1B unit, as R1A")
+    lines += chain("1BU", "r1b_m", "VSS", N_R1_RU, RU, "R1B fine part, as R1A")
     lines += ["", "* R3, output resistor for VBG"]
-    lines += chain("3K", "vbg", "r3_m", N_R3, RK)
-    lines += chain("3U", "r3_m", "VSS", N_R3_RU, RU)
-    lines += ["", "* R0 fixed part"]
-    lines += chain("0K", "vb", "seg0", N_R0_RK, RK)
+    lines += chain("3K", "vbg", "r3_m", N_R3, RK, "R3 unit, sets VBG from the mirrored current")
+    lines += chain("3U", "r3_m", "VSS", N_R3_RU, RU, "R3 fine part")
+    lines += ["", "* R0 fixed part, 71 Ru: a fixed part of long units would move R0 / Ru by 1% between",
+              "* the resistor corners (their heads differ), and the trim law with it"]
+    lines += chain("0U", "vb", "seg0", N_R0_RU, RU, "R0 fixed unit, Ru")
     lines += ["", "* R0 trim segments of 1, 2, 4, 8 and 16 Ru",
               "* Each bit has a pass switch in series with its segment and a bypass switch across",
               "* both, so exactly one switch of each bit conducts at every code."]
     for bit in range(5):
         top = f"seg{bit}"
         bottom = f"seg{bit + 1}" if bit < 4 else "vq8"
-        lines += chain(f"T{bit}", top, f"segp{bit}", 2 ** bit, RU)
-        lines.append(f"XMP{bit} segp{bit} tg{bit} {bottom} {top} sg13_lv_pmos {SWITCH}")
-        lines.append(f"XMB{bit} {top} tgb{bit} {bottom} {top} sg13_lv_pmos {SWITCH}")
+        lines += chain(f"T{bit}", top, f"segp{bit}", 2 ** bit, RU, f"trim bit {bit} unit, one LSB")
+        lines.append(f"XMP{bit} segp{bit} tg{bit} {bottom} {top} sg13_lv_pmos {SWITCH}    ; pass switch, wide for a small on-resistance spread")
+        lines.append(f"XMB{bit} {top} tgb{bit} {bottom} {top} sg13_lv_pmos {SWITCH}    ; bypass switch, as the pass switch")
     lines += [
         "",
         "* OTA input pair, drawn with the core for matching",
-        "XMNA nd1 va ntail VSS sg13_lv_nmos w=10u l=34u ng=1 as=3.4p ad=3.4p ps=21u pd=21u",
-        "XMNB nd2 vb ntail VSS sg13_lv_nmos w=10u l=34u ng=1 as=3.4p ad=3.4p ps=21u pd=21u",
+        "XMNA nd1 va ntail VSS sg13_lv_nmos w=10u l=34u ng=1 as=3.4p ad=3.4p ps=21u pd=21u    ; 340 um2 for offset, long L for low gm noise",
+        "XMNB nd2 vb ntail VSS sg13_lv_nmos w=10u l=34u ng=1 as=3.4p ad=3.4p ps=21u pd=21u    ; as XMNA",
         "",
         "* wire loads",
         "XCPA va VSS cparasitic c=20f",
