@@ -8,7 +8,7 @@ CORNERS := tt slow_cold fast_hot
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all typical test check cells code-sweep ota-offset buf-ol mirror-ratio blocks clean
+.PHONY: all typical test check cells code-sweep ota-offset buf-ol mirror-ratio loop-dc blocks clean
 
 all: cells
 
@@ -52,7 +52,12 @@ mirror-ratio: cells
 	  $(SIGNOFF) sim $(CONFIG) mirror_ratio --corner $$corner --out $(BLOCKS)/mirror_ratio_$$corner || exit 1; \
 	done
 
-blocks: code-sweep ota-offset buf-ol mirror-ratio
+loop-dc: cells
+	for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) loop_dc --corner $$corner --out $(BLOCKS)/loop_dc_$$corner || exit 1; \
+	done
+
+blocks: code-sweep ota-offset buf-ol mirror-ratio loop-dc
 
 clean:
 	rm -rf build

@@ -1,25 +1,28 @@
-* Texora core DC solutions: the loop broken at the mirror gates, swept from 0 to VDD - 0.25 V
-*
-* The OTA output vgo is left open and the mirror gates vg are driven by a source. Every
-* crossing of vgo = vg is a DC solution of the closed loop, so a count of one shows that
-* the settled core is the only operating point: no resistive or zero-current state exists
-* for an operating point or a ramp to land in (design review, finding R12).
+* Texora core DC solutions
 
 .include benches/cells.inc
 .include benches/frame.inc
 Xdut vdd 0 vref vref vgo vg t4 t3 t2 t1 t0 tx_ref
-* the gates follow the swept fraction of VDD - 0.25 V; above that, at a VSG below 0.25 V,
-* the mirrors carry a few nA at most, and the npn models at -40 C stop converging there
+
+* Break the loop at the mirror gates and leave the OTA output open. Every crossing of
+* vgo = vg is a DC solution of the closed loop, so one crossing means that no resistive
+* or low-current state exists in the swept range. The sweep ends at a VSG of 50 mV, where
+* the legs are off and the macro draws 2.0 uA at tt and 2.6 uA at fast_hot, most of it the
+* start-up's injector.
+* At 1.08 V (slow_cold) the npn models stop converging below 0.3 V of VSG, where the
+* macro draws 1.5 uA, so the sweep ends there.
+.param vsg_end={vdd < 1.1 ? 0.3 : 0.05}
 Vbrk frac 0 DC 0
-Ebrk vg 0 frac 0 {vdd-0.25}
+Ebrk vg 0 frac 0 {vdd-vsg_end}
 
 .control
 set num_threads=1
-* from 0 up in 500 steps
+* sweep from 0 up in 500 steps
+option itl2=300
 dc Vbrk 0 1 0.002
 let d = v(vgo) - v(vg)
 let n = length(d)
-* a sweep cut short by a failed point prints no count
+* print no count from a sweep cut short by a failed point
 if n < 501
   echo "the sweep stopped after $&n points"
   quit 1

@@ -7,16 +7,20 @@ Xdut vdd 0 vref t4 t3 t2 t1 t0 texora
 
 .control
 set num_threads=1
-op
-let vbg0 = v(xdut.xref.vbg)
-set balanced_plot = $curplot
 
-* A 1 mV rise of XMNA's threshold acts as 1 mV in series with its gate (va).
-alter @n.xdut.xref.xcore.xmna.nsg13_lv_nmos[delvto] = 1m
+* A rise of XMNA's threshold acts as the same voltage in series with its gate (va). The
+* difference between +5 mV and -5 mV cancels the square term, and keeps the solver's
+* 0.15 mV scatter between operating points (reltol 1e-4) under 2% of the figure.
+alter @n.xdut.xref.xcore.xmna.nsg13_lv_nmos[delvto] = 5m
 op
-let vbg1 = v(xdut.xref.vbg)
-let vbg0 = {$balanced_plot}.vbg0
-let gain = (vbg0 - vbg1)/1m
+let vbg_up = v(xdut.xref.vbg)
+set up_plot = $curplot
+
+alter @n.xdut.xref.xcore.xmna.nsg13_lv_nmos[delvto] = -5m
+op
+let vbg_down = v(xdut.xref.vbg)
+let vbg_up = {$up_plot}.vbg_up
+let gain = (vbg_down - vbg_up)/10m
 echo "offset_gain = $&gain"
 .endc
 .end

@@ -136,81 +136,15 @@ XR3K_16 3k_16 3k_17 VSS rppd w=1u l=40u b=0    ; R3 unit, sets VBG from the mirr
 XR3K_17 3k_17 3k_18 VSS rppd w=1u l=40u b=0    ; R3 unit, sets VBG from the mirrored current
 XR3K_18 3k_18 3k_19 VSS rppd w=1u l=40u b=0    ; R3 unit, sets VBG from the mirrored current
 XR3K_19 3k_19 r3_m VSS rppd w=1u l=40u b=0    ; R3 unit, sets VBG from the mirrored current
-XR3U_0 r3_m VSS VSS rppd w=1u l=2u b=0    ; R3 fine part
+XR3U_0 r3_m 3u_1 VSS rppd w=1u l=2u b=0    ; R3 fine part
+XR3U_1 3u_1 3u_2 VSS rppd w=1u l=2u b=0    ; R3 fine part
+XR3U_2 3u_2 VSS VSS rppd w=1u l=2u b=0    ; R3 fine part
 
-* R0 fixed part, 71 Ru: a fixed part of long units would move R0 / Ru by 1% between
-* the resistor corners (their heads differ), and the trim law with it
-XR0U_0 vb 0u_1 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_1 0u_1 0u_2 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_2 0u_2 0u_3 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_3 0u_3 0u_4 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_4 0u_4 0u_5 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_5 0u_5 0u_6 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_6 0u_6 0u_7 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_7 0u_7 0u_8 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_8 0u_8 0u_9 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_9 0u_9 0u_10 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_10 0u_10 0u_11 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_11 0u_11 0u_12 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_12 0u_12 0u_13 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_13 0u_13 0u_14 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_14 0u_14 0u_15 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_15 0u_15 0u_16 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_16 0u_16 0u_17 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_17 0u_17 0u_18 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_18 0u_18 0u_19 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_19 0u_19 0u_20 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_20 0u_20 0u_21 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_21 0u_21 0u_22 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_22 0u_22 0u_23 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_23 0u_23 0u_24 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_24 0u_24 0u_25 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_25 0u_25 0u_26 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_26 0u_26 0u_27 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_27 0u_27 0u_28 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_28 0u_28 0u_29 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_29 0u_29 0u_30 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_30 0u_30 0u_31 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_31 0u_31 0u_32 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_32 0u_32 0u_33 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_33 0u_33 0u_34 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_34 0u_34 0u_35 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_35 0u_35 0u_36 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_36 0u_36 0u_37 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_37 0u_37 0u_38 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_38 0u_38 0u_39 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_39 0u_39 0u_40 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_40 0u_40 0u_41 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_41 0u_41 0u_42 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_42 0u_42 0u_43 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_43 0u_43 0u_44 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_44 0u_44 0u_45 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_45 0u_45 0u_46 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_46 0u_46 0u_47 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_47 0u_47 0u_48 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_48 0u_48 0u_49 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_49 0u_49 0u_50 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_50 0u_50 0u_51 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_51 0u_51 0u_52 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_52 0u_52 0u_53 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_53 0u_53 0u_54 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_54 0u_54 0u_55 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_55 0u_55 0u_56 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_56 0u_56 0u_57 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_57 0u_57 0u_58 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_58 0u_58 0u_59 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_59 0u_59 0u_60 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_60 0u_60 0u_61 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_61 0u_61 0u_62 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_62 0u_62 0u_63 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_63 0u_63 0u_64 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_64 0u_64 0u_65 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_65 0u_65 0u_66 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_66 0u_66 0u_67 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_67 0u_67 0u_68 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_68 0u_68 0u_69 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_69 0u_69 0u_70 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
-XR0U_70 0u_70 seg0 VSS rppd w=1u l=2u b=0    ; R0 fixed unit, Ru
+* R0 fixed part
+XR0K_0 vb 0k_1 VSS rppd w=1u l=40u b=0    ; R0 fixed unit, as R1's
+XR0K_1 0k_1 0k_2 VSS rppd w=1u l=40u b=0    ; R0 fixed unit, as R1's
+XR0K_2 0k_2 0k_3 VSS rppd w=1u l=40u b=0    ; R0 fixed unit, as R1's
+XR0K_3 0k_3 seg0 VSS rppd w=1u l=40u b=0    ; R0 fixed unit, as R1's
 
 * R0 trim segments of 1, 2, 4, 8 and 16 Ru
 * Each bit has a pass switch in series with its segment and a bypass switch across

@@ -60,8 +60,10 @@ where that test is not built yet, the finding stands in ``signoff/pending``.
        at the major carry.
      - serious
      - Each bit has a pass switch in series with its segment and a bypass switch across
-       both, so one switch of every bit conducts at every code.
+       both, so one switch of every bit conducts at every code. The fixed part of R0 is
+       built from trim units, so R0 over the unit holds across the resistor corners.
      - ``make code-sweep``: all 32 codes at 27 C at each corner against the procedure's law.
+       Met at tt and fast_hot; 1.07 mV at slow_cold is open (pending, ``doc/failures.rst``).
    * - R7
      - The OTA offset reaches VBG with a gain of 5.15, not 4.
      - serious
@@ -95,9 +97,11 @@ where that test is not built yet, the finding stands in ``signoff/pending``.
      - serious
      - Every small-signal bench prints the drop across R0 and VREF, held by the project's
        own ``state_*`` rows at every corner; the trim commands exit non-zero on any other
-       state.
-     - The ``state_*`` rows. A run from a forced resistive state is not built (pending):
-       with the start-up in place no nodeset reaches that state.
+       state. The error amplifier's resistive load pulls vg low whenever the core is
+       balanced at low current, so the state is not a DC solution of this core.
+     - The ``state_*`` rows; the faults ``pm_core_forced_resistive`` and
+       ``noise_forced_resistive`` (the state forced by a source on vg must fail them); the
+       row ``dc_solutions`` (the loop broken at vg has one solution at every corner).
    * - R13
      - One trim bench sweeping temperature at every supply wastes 180 of 270 sweeps.
      - serious

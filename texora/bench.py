@@ -39,8 +39,11 @@ echo "vr0_mv = $&vr0_mv"
 # The sweep starts from a settled operating point at 25 C and runs out to each end, so that
 # every point continues from a settled neighbour 5 C away. Swept upward from -40 C at
 # slow_cold, the continuation left the settled branch near -35 C; a sweep started cold at
-# 85 C failed to converge for one mismatch sample at tt.
-SWEEP = OP + """dc temp 25 85 5
+# 85 C failed to converge for one mismatch sample at tt. With ngspice's default of 50
+# iterations a point, one slow_cold sample fell back to gmin stepping at every point and
+# ran for over ten minutes; 300 iterations let each point converge from its neighbour.
+SWEEP = OP + """option itl2=300
+dc temp 25 85 5
 let up = v(vref)*1000
 let up_r0 = (v(xdut.xref.vb)-v(xdut.xref.vq8))*1000
 set up_plot = $curplot
@@ -161,7 +164,8 @@ def run_trim_tc(workdir):
         drops = [figures[f"vr0_t{k}"] for k in range(len(SWEEP_TEMPS))]
         check_sweep(figures["vout_mv"], curve, drops)
 
-    figures = settled("sweep", workdir, 27, lambda guess: deck(f"trimmed sweep at code {code}", code, SWEEP, guess),
+    figures = settled("sweep", workdir, 27,
+                      lambda guess: deck(f"trimmed sweep at code {code}", code, SWEEP, guess, ".temp 27"),
                       wanted, check)
     v27 = figures["vout_mv"]
     values = [figures[f"vout_t{k}"] for k in range(len(SWEEP_TEMPS))] + [v27]

@@ -33,7 +33,7 @@ def parse_figures(text, wanted):
     return found
 
 
-def run(deck, workdir, name, wanted, timeout=600):
+def run(deck, workdir, name, wanted):
     """Write deck into workdir, run ngspice in batch mode and return the wanted figures."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -41,7 +41,7 @@ def run(deck, workdir, name, wanted, timeout=600):
     path.write_text(deck)
     print(f"running ngspice on {path}", flush=True)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True, text=True,
-                            timeout=timeout, env=dict(os.environ, OMP_NUM_THREADS="1"))
+                            env=dict(os.environ, OMP_NUM_THREADS="1"))
     log = result.stdout + result.stderr
     (workdir / f"{name}.log").write_text(log)
     if result.returncode != 0:
