@@ -60,16 +60,18 @@ where that test is not built yet, the finding stands in ``signoff/pending``.
        at the major carry.
      - serious
      - Each bit has a pass switch in series with its segment and a bypass switch across
-       both, so one switch of every bit conducts at every code. The fixed part of R0 is
-       built from trim units, so R0 over the unit holds across the resistor corners.
+       both, so one switch of every bit conducts at every code, and the switches are wide
+       (320 um) so that their resistance moves little with the corner.
      - ``make code-sweep``: all 32 codes at 27 C at each corner against the procedure's law.
-       Met at tt and fast_hot; 1.07 mV at slow_cold is open (pending, ``doc/failures.rst``).
+       Met at tt; open at slow_cold and fast_hot (pending; Design failures, "Trim law off at
+       the slow and fast corners").
    * - R7
      - The OTA offset reaches VBG with a gain of 5.15, not 4.
      - serious
      - Gain 5.2 in the noise and TC budgets; the OTA input pair is 340 um2 a device.
-     - ``make ota-offset`` (1 mV on one OTA gate); ``noise`` at tt and slow_cold.
-       The noise bench prints every device's density in its log.
+     - ``make ota-offset`` (plus and minus 5 mV on one OTA gate, 5.18 to 5.23 over the three
+       corners); ``noise`` at tt and slow_cold, which prints every device's density in its
+       log.
    * - R8
      - A 170 um2 input pair alone gives 0.42 mV offset sigma.
      - serious
@@ -79,8 +81,8 @@ where that test is not built yet, the finding stands in ``signoff/pending``.
      - M3's drain sits at 0.6 V and M1's at VBE(T), so the mirror ratio drifts over
        temperature.
      - serious
-     - Not fixed in the first cut: M3 has no cascode. The drift is measured and carried by
-       the TC budget.
+     - Not fixed yet: M3 has no cascode and the legs are 8 um long, so the drift is about
+       0.45% over the range (an Early voltage near 46 V). Listed in ``signoff/pending``.
      - ``make mirror-ratio`` prints I3/I1 at -40, 27 and 85 C on the core's own nodes.
    * - R10
      - The TC budget left out M1 against M2 and the buffer offset, and summed at 2.2 sigma.
@@ -97,8 +99,9 @@ where that test is not built yet, the finding stands in ``signoff/pending``.
      - serious
      - Every small-signal bench prints the drop across R0 and VREF, held by the project's
        own ``state_*`` rows at every corner; the trim commands exit non-zero on any other
-       state. The error amplifier's resistive load pulls vg low whenever the core is
-       balanced at low current, so the state is not a DC solution of this core.
+       state. With the start-up's injector held off, a hand run of the loop bench at tt
+       still found one solution, because the error amplifier's resistive load pulls vg low
+       when the core is balanced at low current.
      - The ``state_*`` rows; the faults ``pm_core_forced_resistive`` and
        ``noise_forced_resistive`` (the state forced by a source on vg must fail them); the
        row ``dc_solutions`` (the loop broken at vg has one solution at every corner).

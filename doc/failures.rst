@@ -41,36 +41,42 @@ Trim law off at the slow and fast corners
 The procedure's law takes its two constants from the code sweep at typical. Swept at 27 C
 at slow_cold (ss, 1.08 V), the same core sat 1.62 mV off that law at the worst code, against
 the 0.5 mV that the design review allows. Fitted on its own, each corner's sweep follows the
-law's shape within 0.07 mV, so the constants move with the corner. The fixed part of R0 was
-four long resistor units against short trim units, and the ratio of the two moves by 1%
-between the resistor corners because their heads differ. Three changes were made and kept:
+law's shape within 0.07 mV, so it is the constants that move with the corner. Three attempts
+were made:
 
 1. One pass switch in series with every segment and one bypass switch across it, so the
-   count of closed switches is the same at every code (1.62 mV at slow_cold).
-2. The fixed part of R0 built from 71 trim units, so R0 over the unit holds across the
-   resistor corners (1.15 mV at slow_cold, 0.57 mV at fast_hot).
-3. The switches doubled to 320 um (1.07 mV at slow_cold, 0.46 mV at fast_hot).
+   count of closed switches is the same at every code (1.62 mV at slow_cold). Kept.
+2. The fixed part of R0 built from 71 trim units instead of four long units, because the
+   ratio of long to short units moves by 1% between the resistor corners (1.15 mV at
+   slow_cold, 0.57 mV at fast_hot). Reverted: the short units' temperature coefficient
+   differs from the long units', and the trimmed nominal part's slope rose to 76 ppm/C at
+   tt (``signoff sim`` of ``trim_tc`` with no samples).
+3. The switches doubled to 320 um (1.07 mV at slow_cold with attempt 2). Kept, as it also
+   raised the core loop's worst phase margin from 52.5 to 54.7 degrees.
 
 The rest comes from the CTAT part, whose VBE moves by about 5 mV with the npn and resistor
 corners. A one-reading law cannot see that, and it costs up to a fifth of the shift at the
-end codes. The miss at slow_cold stays open in ``signoff/pending``. The accuracy row, which
-trims every mismatch sample at every corner and supply, is met.
+end codes. With the design as it stands (``make code-sweep``) the miss is listed in
+``signoff/pending``. The accuracy row, which trims every mismatch sample at every corner and
+supply, is met.
 
-Core loop phase margin
-----------------------
+Trimmed slope off centre
+------------------------
 
-With a 4 pF Miller capacitor and a 20 kohm nulling resistor the core loop had 43 to 50
-degrees at tt over codes 0 to 31. The capacitor is now 5.4 pF and the resistor 80 kohm,
-whose zero near 1 MHz adds phase lead; the margin is 70 to 82 degrees at every corner.
+The core was first sized to read 596 mV at code 16, as the plan's reach asked. Its least
+slope sat at code 16, so a nominal part trimmed to code 17 or 18 gained 16 ppm/C a code of
+PTAT slope (36.7 ppm/C at tt, 52.4 ppm/C at fast_hot). R3 was raised by two trim units, which
+puts 600.0 mV and the least slope at code 16 together. The nominal part's trimmed slope is
+now 20.3, 12.4 and 13.5 ppm/C at tt, slow_cold and fast_hot, and over eight mismatch samples
+the worst fell from 86.4 to 56.8 ppm/C at tt.
 
-Operating points that did not converge
---------------------------------------
+OTA offset gain read from solver scatter
+----------------------------------------
 
-Operating points from a nodeset on vg, va and vb alone failed at -40 C and at ss for codes
-16 and 31, and ``.option rshunt`` fixed some cases and broke others. A nodeset that also
-places vq8, vbg and VREF converged at every corner, temperature, supply and code of a
-162-case sweep, and every bench now uses it. The benches still print the core's state, so
-a wrong convergence fails a row.
+The offset bench first compared VBG with XMNA's threshold raised by 1 mV against VBG with
+none. At slow_cold it read a gain of 6.5, because two operating points of the same circuit
+differ by up to 0.15 mV at a relative tolerance of 1e-4. It now takes the difference between
++5 mV and -5 mV, which reads 5.18 there.
 
 Temperature sweep that did not converge
 ---------------------------------------
@@ -87,7 +93,18 @@ failed at slow_cold above a VSG of about 0.2 V, where the npn models carry picoa
 Core supply rejection
 ---------------------
 
-PSRR at 10 kHz is 30 to 33 dB against the 45 dB row, although it is 55 dB at DC. The
-resistive second-stage load returns vg to ground, so above a few kHz the mirrors' VSG
-follows VDD only through the loop, which has 28 dB of gain at 10 kHz. This is open; the
-row stands in ``signoff/pending`` with its best figure.
+The worst PSRR from DC to 10 kHz is 36.4 to 37.4 dB over the three corners against the
+45 dB row (whole sign-off run, schematic). The buffer passes VBG through, so the miss is the
+core's. The resistive second-stage load returns vg to ground, so above a few kHz the
+mirrors' VSG follows VDD only through the core loop, whose gain falls with frequency. Three
+attempts were made:
+
+1. The resistive load itself, which replaced an NMOS sink that let the core settle in a
+   high-current state (see above). It met every other row but left PSRR near 34 dB.
+2. An NMOS current-sink second stage whose gate is RC-filtered from the first stage, with
+   a pull-down against the zero state.
+3. The same, reworked with a pull-down on vg in the start-up and a 7.3 pF Miller
+   capacitor.
+
+Attempts 2 and 3 reached 56 to 60 dB at tt and fast_hot, but at slow_cold the start-up did
+not release the core (35 kicks in one run). Neither sink stage was kept, and the row stays open in ``signoff/pending`` with its best figure.

@@ -29,7 +29,11 @@ set num_threads=1
 .end
 """
 
-OP = """op
+# Spice3 gmin stepping, chosen by giving gminsteps, fails fast where ngspice's dynamic
+# stepping takes seconds, and source stepping then converges: 1 s an operating point
+# instead of 3.5 s, with the same solution.
+OP = """option gminsteps=10
+op
 let vout_mv = v(vref)*1000
 let vr0_mv = (v(xdut.xref.vb)-v(xdut.xref.vq8))*1000
 echo "vout_mv = $&vout_mv"
