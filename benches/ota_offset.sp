@@ -9,16 +9,19 @@ Xdut vdd 0 vref t4 t3 t2 t1 t0 texora
 set num_threads=1
 
 * A rise of XMNA's threshold acts as the same voltage in series with its gate (va). The
-* difference between +5 mV and -5 mV cancels the square term, and keeps the solver's
-* 0.15 mV scatter between operating points (reltol 1e-4) under 2% of the figure.
+* difference between +5 mV and -5 mV cancels the square term. An operating point can sit
+* up to 1 mV off the settled VBG at a relative tolerance of 1e-4, depending on where Newton
+* starts, so each point is settled by a 200 us transient from its operating point.
 alter @n.xdut.xref.xcore.xmna.nsg13_lv_nmos[delvto] = 5m
 op
-let vbg_up = v(xdut.xref.vbg)
+tran 1u 200u
+let vbg_up = v(xdut.xref.vbg)[length(v(xdut.xref.vbg))-1]
 set up_plot = $curplot
 
 alter @n.xdut.xref.xcore.xmna.nsg13_lv_nmos[delvto] = -5m
 op
-let vbg_down = v(xdut.xref.vbg)
+tran 1u 200u
+let vbg_down = v(xdut.xref.vbg)[length(v(xdut.xref.vbg))-1]
 let vbg_up = {$up_plot}.vbg_up
 let gain = (vbg_down - vbg_up)/10m
 echo "offset_gain = $&gain"

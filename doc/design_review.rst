@@ -69,7 +69,7 @@ where that test is not built yet, the finding stands in ``signoff/pending``.
      - The OTA offset reaches VBG with a gain of 5.15, not 4.
      - serious
      - Gain 5.2 in the noise and TC budgets; the OTA input pair is 340 um2 a device.
-     - ``make ota-offset`` (plus and minus 5 mV on one OTA gate, 5.18 to 5.23 over the three
+     - ``make ota-offset`` (plus and minus 5 mV on one OTA gate, 5.25 to 5.29 over the three
        corners); ``noise`` at tt and slow_cold, which prints every device's density in its
        log.
    * - R8

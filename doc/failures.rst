@@ -74,9 +74,15 @@ OTA offset gain read from solver scatter
 ----------------------------------------
 
 The offset bench first compared VBG with XMNA's threshold raised by 1 mV against VBG with
-none. At slow_cold it read a gain of 6.5, because two operating points of the same circuit
-differ by up to 0.15 mV at a relative tolerance of 1e-4. It now takes the difference between
-+5 mV and -5 mV, which reads 5.18 there.
+none, and read a gain of 6.5 at slow_cold. Two operating points of the same circuit can
+differ by up to 1 mV of VBG at a relative tolerance of 1e-4, depending on where Newton
+starts (601.6 and 600.9 mV in one hand run at slow_cold, where a 400 us transient from the
+first settled at 601.8 mV), and tighter tolerances gave points 2 mV apart that a transient
+could not start from. The bench now settles each of +5 mV and -5 mV with a 200 us
+transient and reads 5.25 to 5.29 over the three corners.
+
+The trim commands still read VREF from operating points, so their figures carry this
+scatter. It has not been measured over the samples.
 
 Temperature sweep that did not converge
 ---------------------------------------
