@@ -46,7 +46,9 @@ echo "vr0_mv = $&vr0_mv"
 # 85 C failed to converge for one mismatch sample at tt. With ngspice's default of 50
 # iterations a point, one slow_cold sample fell back to gmin stepping at every point and
 # ran for over ten minutes; 300 iterations let each point converge from its neighbour.
-SWEEP = OP + """option itl2=300
+# The sweep goes back to ngspice's dynamic gmin stepping: with the spice3 stepping of the
+# operating point, one slow_cold sample failed at 15 C from every initial guess.
+SWEEP = OP + """option itl2=300 gminsteps=1
 dc temp 25 85 5
 let up = v(vref)*1000
 let up_r0 = (v(xdut.xref.vb)-v(xdut.xref.vq8))*1000
