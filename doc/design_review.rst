@@ -109,7 +109,8 @@ where that test is not built yet, the finding stands in ``signoff/pending``.
      - One trim bench sweeping temperature at every supply wastes 180 of 270 sweeps.
      - serious
      - ``trim`` and ``trim_tc`` are separate commands; the fault is aimed at the start-up row.
-     - The whole sign-off run, its time recorded in the README.
+     - The whole sign-off run, its time recorded in the README (on 8 cores; the run on 2
+       cores is not done yet and is listed in ``signoff/pending``).
    * - R14
      - Floating-point ties can flip with the candidates' order.
      - minor

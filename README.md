@@ -33,17 +33,35 @@ VREF. The trim changes R0 in 32 binary steps.
 
 ## Results
 
-The figures below come from one whole sign-off run, `signoff run signoff/texora.toml`
-(RESULTS_RUN), on the schematic (no layout is drawn yet). Corners are tt (1.2 V, 27 C),
-slow_cold (ss, 1.08 V, -40 C) and fast_hot (ff, 1.32 V, 85 C). Rows with mismatch run 30
-samples with a fixed seed.
+The figures below come from one whole sign-off run, `signoff run signoff/texora.toml` as
+run by CI on commit 56d5eed (2026-12-25), and all are from the schematic, as no layout is
+drawn yet. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C) and fast_hot
+(ff, 1.32 V, 85 C). Rows with mismatch run 30 samples with a fixed seed.
 
-RESULTS_TABLE
+| Row | Limit | tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| VREF after trim, nominal part (`vref_typ`, `vref_corners`) | 596 to 604 mV at tt, 588.5 to 611.5 mV | 600.03 mV, code 16 | 599.42 mV, code 15 | 599.43 mV, code 16 | met |
+| VREF after trim, 30 samples, 1.08/1.2/1.32 V, 27 C (`accuracy`) | 596 to 604 mV | 598.4 to 601.8 mV | 598.3 to 601.6 mV | 598.5 to 602.4 mV | met |
+| Trimmed TC, box, 30 samples (`tc`) | at most 100 ppm/C | 67.1 ppm/C | 56.6 ppm/C | 66.3 ppm/C | met |
+| Trim range margin, 30 samples (`trim_range`) | at least 1 LSB | 6.86 LSB | 7.11 LSB | 6.49 LSB | met |
+| PSRR, worst DC to 10 kHz (`psrr`) | at least 45 dB | 37.3 dB | 36.4 dB | 37.4 dB | missed |
+| Noise at 10 kHz (`noise`) | at most 1 uV/rtHz | 0.836 | 0.773 | not run | met |
+| Supply current (`idd`) | at most 60 uA | 38.95 uA | not run | not run | met |
+| Start-up from a 10 us ramp (`startup`) | at most 50 us | 2.53 us | 5.53 us | 2.45 us | met |
+| Core loop phase margin, worst code (`pm_core`) | at least 50 deg | 72.4 deg | 53.6 deg | 68.9 deg | met |
+| Buffer phase margin, 10 pF (`pm_buffer`) | at least 50 deg | 72.7 deg | 72.8 deg | 71.5 deg | met |
+| Model against transistors (`model`) | at most 1.5 mV | not built | not built | not built | open |
+
+The stretch rows are printed and gate nothing. The trimmed TC misses its 50 ppm/C stretch
+at every corner, and PSRR at 1 MHz reads 0.0, -1.9 and 1.6 dB against its 30 dB stretch.
+The project's own rows hold the core's state (the drop across R0 and VREF) in every
+small-signal and transient bench, the start-up's single kick and its injector current once
+settled (at most 3e-7 nA), and one DC solution of the core loop at every corner.
 
 Open rows and parts not built yet are listed in `signoff/pending`, which CI prints. The
-design's failures and what was done about them are in `doc/failures.rst`, and the plan's
-review with the test that covers each finding is in `doc/design_review.rst`. Block bench
-results are in `doc/block_benches.rst`.
+design's failures and what was done about them are in Design failures (`doc/`), the plan's
+review with the test that covers each finding is in Design review, and the block benches'
+results are in Block benches.
 
 ## Using it
 
@@ -66,7 +84,9 @@ make test
 ```
 
 `.ci/run` installs what it needs, runs `make test`, prints the pending list and fails on
-anything but `SIGNOFF PASS` or `SIGNOFF OPEN`. RUN_TIME
+anything but `SIGNOFF PASS` or `SIGNOFF OPEN`. The whole sign-off run, as run by CI on this
+machine (8 cores), took 9 min 8 s of wall time and 58 min of CPU time (57 min 17 s user and
+52 s system), against a budget of 60 CPU minutes.
 
 The block benches of the design review run with `make blocks` (or `make code-sweep`,
 `make ota-offset`, `make buf-ol`, `make mirror-ratio`, `make loop-dc`).
