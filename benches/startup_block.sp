@@ -17,7 +17,7 @@ VDD vsupply 0 pwl(0 {vstart} {tramp} {vdd})
 RDD vsupply vdd 10
 
 * wire the core as tx_ref does, at trim code 16
-Xmirror vdd vg va vb vbg ib_ota ib_buf ib_start tx_mirror
+Xmirror vdd 0 vg va vb vbg ib_ota ib_buf ib_start tx_mirror
 Xcore vdd 0 va vb vq8 vbg nd1 nd2 ntail tg4 tg3 tg2 tg1 tg0 tgb4 tgb3 tgb2 tgb1 tgb0 tx_core
 Xota vdd 0 nd1 nd2 ntail vg ib_ota tx_ota
 Xstart vdd 0 vg va vq8 ib_start tx_startup

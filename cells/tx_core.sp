@@ -138,13 +138,22 @@ XR3K_18 3k_18 3k_19 VSS rppd w=1u l=40u b=0    ; R3 unit, sets VBG from the mirr
 XR3K_19 3k_19 r3_m VSS rppd w=1u l=40u b=0    ; R3 unit, sets VBG from the mirrored current
 XR3U_0 r3_m 3u_1 VSS rppd w=1u l=2u b=0    ; R3 fine part
 XR3U_1 3u_1 3u_2 VSS rppd w=1u l=2u b=0    ; R3 fine part
-XR3U_2 3u_2 VSS VSS rppd w=1u l=2u b=0    ; R3 fine part
+XR3U_2 3u_2 3u_3 VSS rppd w=1u l=2u b=0    ; R3 fine part
+XR3U_3 3u_3 3u_4 VSS rppd w=1u l=2u b=0    ; R3 fine part
+XR3U_4 3u_4 3u_5 VSS rppd w=1u l=2u b=0    ; R3 fine part
+XR3U_5 3u_5 3u_6 VSS rppd w=1u l=2u b=0    ; R3 fine part
+XR3U_6 3u_6 3u_7 VSS rppd w=1u l=2u b=0    ; R3 fine part
+XR3U_7 3u_7 3u_8 VSS rppd w=1u l=2u b=0    ; R3 fine part
+XR3U_8 3u_8 VSS VSS rppd w=1u l=2u b=0    ; R3 fine part
 
 * R0 fixed part
 XR0K_0 vb 0k_1 VSS rppd w=1u l=40u b=0    ; R0 fixed unit, as R1's
 XR0K_1 0k_1 0k_2 VSS rppd w=1u l=40u b=0    ; R0 fixed unit, as R1's
 XR0K_2 0k_2 0k_3 VSS rppd w=1u l=40u b=0    ; R0 fixed unit, as R1's
-XR0K_3 0k_3 seg0 VSS rppd w=1u l=40u b=0    ; R0 fixed unit, as R1's
+XR0K_3 0k_3 r0_m VSS rppd w=1u l=40u b=0    ; R0 fixed unit, as R1's
+XR0U_0 r0_m 0u_1 VSS rppd w=1u l=2u b=0    ; R0 fixed fine part
+XR0U_1 0u_1 0u_2 VSS rppd w=1u l=2u b=0    ; R0 fixed fine part
+XR0U_2 0u_2 seg0 VSS rppd w=1u l=2u b=0    ; R0 fixed fine part
 
 * R0 trim segments of 1, 2, 4, 8 and 16 Ru
 * Each bit has a pass switch in series with its segment and a bypass switch across

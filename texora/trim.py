@@ -40,7 +40,7 @@ class Law:
 
 # Design constants, fitted to the transistor code sweep at typical, 27 C and 1.2 V
 # (make code-sweep, benches/code_sweep.sp through signoff sim, schematic).
-DESIGN = Law(ctat=0.3503, r16=89.21)
+DESIGN = Law(ctat=0.3531, r16=92.12)
 
 
 def check_reading(v16):

@@ -7,9 +7,10 @@ RK = "w=1u l=40u b=0"   # matched unit, 10.3 kohm
 RU = "w=1u l=2u b=0"    # trim unit Ru, 0.58 kohm
 N_R1 = 35               # R1 = 35 RK and 9 Ru set the CTAT current against R0 for zero slope
 N_R1_RU = 9
-N_R3 = 20               # R3 = 20 RK and 3 Ru put VBG near 600 mV at code 16, where the slope is least
-N_R3_RU = 3
+N_R3 = 20               # R3 = 20 RK and 9 Ru put the least trimmed slope at 600 mV
+N_R3_RU = 9
 N_R0_RK = 4             # fixed part of R0
+N_R0_RU = 3             # with 4 RK, puts 600 mV at code 16
 N_Q1 = 2
 N_Q8 = 16
 SWITCH = "w=320u l=0.13u ng=64 as=54p ad=54p ps=672u pd=672u"
@@ -41,7 +42,8 @@ def main():
     lines += chain("3K", "vbg", "r3_m", N_R3, RK, "R3 unit, sets VBG from the mirrored current")
     lines += chain("3U", "r3_m", "VSS", N_R3_RU, RU, "R3 fine part")
     lines += ["", "* R0 fixed part"]
-    lines += chain("0K", "vb", "seg0", N_R0_RK, RK, "R0 fixed unit, as R1's")
+    lines += chain("0K", "vb", "r0_m", N_R0_RK, RK, "R0 fixed unit, as R1's")
+    lines += chain("0U", "r0_m", "seg0", N_R0_RU, RU, "R0 fixed fine part")
     lines += ["", "* R0 trim segments of 1, 2, 4, 8 and 16 Ru",
               "* Each bit has a pass switch in series with its segment and a bypass switch across",
               "* both, so exactly one switch of each bit conducts at every code."]
