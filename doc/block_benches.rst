@@ -3,9 +3,9 @@ Block benches
 
 These benches check single findings of the design review outside the sign-off rows. You
 run them with ``make blocks`` or one target at a time. Every figure below comes from
-``make blocks`` on the schematic (run on 2026-12-25, with the OTA offset bench run again by
-``make ota-offset`` after it was changed to settle each point), at each corner's own supply
-and temperature unless the table says otherwise.
+the schematic, at each corner's own supply and temperature unless the table says otherwise.
+Every bench was run on commit 3f552db (2026-12-25) through ``signoff sim``, as the make
+targets run it.
 
 Trim law against the code sweep
 -------------------------------
@@ -13,7 +13,7 @@ Trim law against the code sweep
 ``make code-sweep`` steps tx_core through all 32 codes at 27 C at each corner's supply and
 fits the procedure's law to the sweep. The residual is the largest distance, over all
 codes, between the sweep and the law, both taken through the reading at code 16. The
-design's constants (CTAT part 0.3503 V, r16 89.21) are the fit at tt.
+design's constants (CTAT part 0.3531 V, r16 92.12) are the fit at tt.
 
 .. list-table::
    :header-rows: 1
@@ -24,20 +24,20 @@ design's constants (CTAT part 0.3503 V, r16 89.21) are the fit at tt.
      - Residual of the design's law
      - Step
    * - tt
-     - 0.3503 V, 89.21
-     - 0.046 mV
-     - 0.046 mV
-     - 2.05 to 3.99 mV
+     - 0.3531 V, 92.12
+     - 0.045 mV
+     - 0.045 mV
+     - 1.98 to 3.78 mV
    * - slow_cold
-     - 0.3518 V, 91.05
-     - 0.041 mV
-     - 1.553 mV
-     - 2.02 to 3.89 mV
+     - 0.3538 V, 93.96
+     - 0.037 mV
+     - 1.308 mV
+     - 1.96 to 3.69 mV
    * - fast_hot
-     - 0.3515 V, 87.26
-     - 0.096 mV
-     - 1.079 mV
-     - 2.07 to 4.08 mV
+     - 0.3548 V, 90.17
+     - 0.094 mV
+     - 0.862 mV
+     - 2.00 to 3.85 mV
 
 The law's shape holds at every corner, but its constants move with the corner, so the
 0.5 mV bound is met at tt only. The miss is listed in ``signoff/pending``.
@@ -51,9 +51,9 @@ reads the change of VBG, each point settled by a transient.
 =========  ===========
 Corner     Gain to VBG
 =========  ===========
-tt         5.259
-slow_cold  5.288
-fast_hot   5.254
+tt         5.250
+slow_cold  5.290
+fast_hot   5.218
 =========  ===========
 
 Buffer open loop
@@ -73,18 +73,18 @@ Mirror ratio over temperature
 -----------------------------
 
 ``make mirror-ratio`` reads I3/I1 from the mirror's own devices in the whole macro at -40,
-27 and 85 C. M1's VDS follows VBE while M3's stays near VDD - 0.6 V, so the ratio drifts.
+27 and 85 C. M3's cascode holds its drain near M1's, which follows VBE.
 
-=========  ==========  =========  =========  ======================
-Corner     -40 C       27 C       85 C       M1 VDS, -40 to 85 C
-=========  ==========  =========  =========  ======================
-tt         1.0037      1.0010     0.99948    460 to 631 mV
-slow_cold  1.0052      1.0014     0.99941    336 to 505 mV
-fast_hot   1.0029      1.0008     0.99954    583 to 755 mV
-=========  ==========  =========  =========  ======================
+=========  ==========  =========  =========
+Corner     -40 C       27 C       85 C
+=========  ==========  =========  =========
+tt         0.99850     0.99880    0.99866
+slow_cold  0.99835     0.99866    0.99840
+fast_hot   0.99870     0.99895    0.99886
+=========  ==========  =========  =========
 
-The drift of 0.34 to 0.58% is the fault that the design review's R9 describes. It is not
-fixed yet and is listed in ``signoff/pending``.
+The ratio moves by 0.03% at most over the range. Before the cascode it drifted by 0.34 to
+0.58% (1.0037 to 0.99948 at tt).
 
 DC solutions of the core
 ------------------------
@@ -98,5 +98,5 @@ Corner     Count     Solution at vg
 =========  ========  ==================
 tt         1         741 mV
 slow_cold  1         558 mV
-fast_hot   1         930 mV
+fast_hot   1         932 mV
 =========  ========  ==================

@@ -69,7 +69,7 @@ where that test is not built yet, the finding stands in ``signoff/pending``.
      - The OTA offset reaches VBG with a gain of 5.15, not 4.
      - serious
      - Gain 5.2 in the noise and TC budgets; the OTA input pair is 340 um2 a device.
-     - ``make ota-offset`` (plus and minus 5 mV on one OTA gate, 5.25 to 5.29 over the three
+     - ``make ota-offset`` (plus and minus 5 mV on one OTA gate, 5.22 to 5.29 over the three
        corners); ``noise`` at tt and slow_cold, which prints every device's density in its
        log.
    * - R8
@@ -81,8 +81,8 @@ where that test is not built yet, the finding stands in ``signoff/pending``.
      - M3's drain sits at 0.6 V and M1's at VBE(T), so the mirror ratio drifts over
        temperature.
      - serious
-     - Not fixed yet: M3 has no cascode and the legs are 8 um long, so the drift is about
-       0.45% over the range (an Early voltage near 46 V). Listed in ``signoff/pending``.
+     - A PMOS cascode on M3 whose gate sits one NMOS VGS below va, so M3's drain follows
+       M1's. Longer legs were tried first and cost the core loop its phase margin.
      - ``make mirror-ratio`` prints I3/I1 at -40, 27 and 85 C on the core's own nodes.
    * - R10
      - The TC budget left out M1 against M2 and the buffer offset, and summed at 2.2 sigma.

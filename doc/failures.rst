@@ -79,10 +79,28 @@ differ by up to 1 mV of VBG at a relative tolerance of 1e-4, depending on where 
 starts (601.6 and 600.9 mV in one hand run at slow_cold, where a 400 us transient from the
 first settled at 601.8 mV), and tighter tolerances gave points 2 mV apart that a transient
 could not start from. The bench now settles each of +5 mV and -5 mV with a 200 us
-transient and reads 5.25 to 5.29 over the three corners.
+transient and reads 5.22 to 5.29 over the three corners.
 
 The trim commands still read VREF from operating points, so their figures carry this
 scatter. It has not been measured over the samples.
+
+Mirror ratio drift
+------------------
+
+M1's drain sits at VBE while M3's sits at VBG, so over -40 to 85 C their VDS part by about
+0.17 V, and with 8 um legs (an Early voltage near 46 V) I3/I1 drifted by 0.34 to 0.59%
+over the three corners. Longer legs at the same W/L were tried first, in a copy of the
+design whose R0 was built from trim units (``signoff sim`` of ``mirror_ratio`` and
+``pm_core``). At 16 um the drift was 0.22 to 0.39% and the core loop's margin at
+slow_cold fell to 44.6 degrees. At 32 um the drift was 0.14 to 0.18%, but the cold
+operating point was no longer valid.
+
+M3 now has a PMOS cascode whose gate is an NMOS source follower from va, so M3's drain
+stays 30 to 80 mV above va. I3/I1 then holds within 0.05% over the range at every corner.
+The drift had been hiding part of the core's PTAT excess, and with the cascode alone the
+nominal part's trimmed slope rose to 56 to 63 ppm/C. R3 was raised to 20 long units and 9
+trim units, and R0's fixed part to 4 long units and 3 trim units, which brings it back to
+9 to 12 ppm/C with 600 mV at code 16.
 
 Temperature sweep that did not converge
 ---------------------------------------

@@ -7,12 +7,13 @@ through five static trim pins, with the procedure in `texora/trim.py`.
 
 The core is a current-mode (Banba) bandgap. An error amplifier holds the two npn branches at
 equal voltage, so each PMOS leg carries a CTAT current VBE/R1 plus a PTAT current dVBE/R0. A
-third leg drives that sum into R3 to give VBG, and a two-stage unity-gain buffer copies VBG to
-VREF. The trim changes R0 in 32 binary steps.
+third leg drives that sum into R3 to give VBG, through a cascode that holds its drain near
+the first leg's, and a two-stage unity-gain buffer copies VBG to VREF. The trim changes R0
+in 32 binary steps.
 
 ```
  VDD ──┬──────────────┬──────────────┬──────────────┬─────────────────┐
-   tx_mirror: PMOS legs on one gate vg (M1, M2, M3 core; M4, M5, M6 bias)
+   tx_mirror: PMOS legs on one gate vg (M1, M2, M3 with its cascode; M4, M5, M6 bias)
        │ M1           │ M2           │ M3           │ M4, M5, M6
        va             vb             vbg            ib_ota, ib_buf, ib_start
   Q1 ∥ R1A       R0 + trim ∥ R1B     R3 ── vbg ──> tx_buf ──> VREF (10 pF)
@@ -34,29 +35,30 @@ VREF. The trim changes R0 in 32 binary steps.
 ## Results
 
 The figures below come from one whole sign-off run, `signoff run signoff/texora.toml` as
-run by CI on commit 56d5eed (2026-12-25), and all are from the schematic, as no layout is
+run by CI on commit 3f552db (2026-12-25), and all are from the schematic, as no layout is
 drawn yet. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C) and fast_hot
 (ff, 1.32 V, 85 C). Rows with mismatch run 30 samples with a fixed seed.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| VREF after trim, nominal part (`vref_typ`, `vref_corners`) | 596 to 604 mV at tt, 588.5 to 611.5 mV | 600.03 mV, code 16 | 599.42 mV, code 15 | 599.43 mV, code 16 | met |
-| VREF after trim, 30 samples, 1.08/1.2/1.32 V, 27 C (`accuracy`) | 596 to 604 mV | 598.4 to 601.8 mV | 598.3 to 601.6 mV | 598.5 to 602.4 mV | met |
-| Trimmed TC, box, 30 samples (`tc`) | at most 100 ppm/C | 67.1 ppm/C | 56.6 ppm/C | 66.3 ppm/C | met |
-| Trim range margin, 30 samples (`trim_range`) | at least 1 LSB | 6.86 LSB | 7.11 LSB | 6.49 LSB | met |
-| PSRR, worst DC to 10 kHz (`psrr`) | at least 45 dB | 37.3 dB | 36.4 dB | 37.4 dB | missed |
-| Noise at 10 kHz (`noise`) | at most 1 uV/rtHz | 0.836 | 0.773 | not run | met |
-| Supply current (`idd`) | at most 60 uA | 38.95 uA | not run | not run | met |
-| Start-up from a 10 us ramp (`startup`) | at most 50 us | 2.53 us | 5.53 us | 2.45 us | met |
-| Core loop phase margin, worst code (`pm_core`) | at least 50 deg | 72.4 deg | 53.6 deg | 68.9 deg | met |
-| Buffer phase margin, 10 pF (`pm_buffer`) | at least 50 deg | 72.7 deg | 72.8 deg | 71.5 deg | met |
+| VREF after trim, nominal part (`vref_typ`, `vref_corners`) | 596 to 604 mV at tt, 588.5 to 611.5 mV | 600.41 mV, code 16 | 599.52 mV, code 15 | 598.99 mV, code 16 | met |
+| VREF after trim, 30 samples, 1.08/1.2/1.32 V, 27 C (`accuracy`) | 596 to 604 mV | 598.6 to 601.7 mV | 598.5 to 602.0 mV | 598.4 to 601.2 mV | met |
+| Trimmed TC, box, 30 samples (`tc`) | at most 100 ppm/C | 53.6 ppm/C | 62.6 ppm/C | 62.0 ppm/C | met |
+| Trim range margin, 30 samples (`trim_range`) | at least 1 LSB | 4.02 LSB | 4.97 LSB | 3.70 LSB | met |
+| PSRR, worst DC to 10 kHz (`psrr`) | at least 45 dB | 37.2 dB | 37.4 dB | 37.3 dB | missed |
+| Noise at 10 kHz (`noise`) | at most 1 uV/rtHz | 0.842 | 0.780 | not run | met |
+| Supply current (`idd`) | at most 60 uA | 39.9 uA | not run | not run | met |
+| Start-up from a 10 us ramp (`startup`) | at most 50 us | 2.53 us | 5.60 us | 2.43 us | met |
+| Core loop phase margin, worst code (`pm_core`) | at least 50 deg | 72.1 deg | 51.6 deg | 68.6 deg | met |
+| Buffer phase margin, 10 pF (`pm_buffer`) | at least 50 deg | 72.8 deg | 72.4 deg | 74.1 deg | met |
 | Model against transistors (`model`) | at most 1.5 mV | not built | not built | not built | open |
 
 The stretch rows are printed and gate nothing. The trimmed TC misses its 50 ppm/C stretch
-at every corner, and PSRR at 1 MHz reads 0.0, -1.9 and 1.6 dB against its 30 dB stretch.
+at every corner, and PSRR at 1 MHz reads -0.3, -2.5 and 1.8 dB against its 30 dB stretch.
 The project's own rows hold the core's state (the drop across R0 and VREF) in every
 small-signal and transient bench, the start-up's single kick and its injector current once
-settled (at most 3e-7 nA), and one DC solution of the core loop at every corner.
+settled (at most 3.2e-7 nA), and one DC solution of the core loop at every corner. The core
+loop's margin at slow_cold is the thinnest figure of the run.
 
 Open rows and parts not built yet are listed in `signoff/pending`, which CI prints. The
 design's failures and what was done about them are in Design failures (`doc/`), the plan's
@@ -85,8 +87,9 @@ make test
 
 `.ci/run` installs what it needs, runs `make test`, prints the pending list and fails on
 anything but `SIGNOFF PASS` or `SIGNOFF OPEN`. The whole sign-off run, as run by CI on this
-machine (8 cores), took 9 min 8 s of wall time and 58 min of CPU time (57 min 17 s user and
-52 s system), against a budget of 60 CPU minutes.
+machine (8 cores, commit 3f552db), took 12 min 30 s of wall time and 73.5 min of CPU time
+(72 min 33 s user and 60 s system). That is over the budget of 60 CPU minutes, and it is
+listed in `signoff/pending`.
 
 The block benches of the design review run with `make blocks` (or `make code-sweep`,
 `make ota-offset`, `make buf-ol`, `make mirror-ratio`, `make loop-dc`).
