@@ -1,4 +1,6 @@
-* Texora trim code sweep; run at 27 C by `make code-sweep` (signoff sim --at temp=27)
+* Texora trim code sweep
+
+* The deck takes its temperature from the run: make code-sweep sets 27 C with --at temp=27.
 .include benches/cells.inc
 .include benches/frame.inc
 .param guess_va=0.65 guess_vq8=0.6
