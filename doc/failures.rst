@@ -35,6 +35,24 @@ grew from 240 to 1080 ohm each, R0 rose by 8% relative to R1, and VREF fell 15 m
 effect, and the switches were widened in steps to 320 um (see the trim law below). The
 remaining drift of the switches is part of the designed slope.
 
+Core loop phase margin
+----------------------
+
+With a 4 pF Miller capacitor and a 20 kohm nulling resistor the core loop had 43 to 50
+degrees at tt over codes 0 to 31. The capacitor is now 5.4 pF and the resistor 80 kohm,
+whose zero near 1 MHz adds phase lead. The margin is now 51.6 to 81.2 degrees over the
+corners and codes 0 and 31 (CI run of commit 3f552db), lowest at slow_cold and code 0, so
+that corner has little to spare.
+
+Operating points that did not converge
+--------------------------------------
+
+Operating points from a nodeset on vg, va and vb alone failed at -40 C and at ss for codes
+16 and 31, and ``.option rshunt`` fixed some cases and broke others. A nodeset that also
+places vq8, vbg and VREF converged at every corner, temperature, supply and code of a
+162-case sweep, and every bench now uses it. The benches still print the core's state, so
+a wrong convergence fails a row.
+
 Trim law off at the slow and fast corners
 -----------------------------------------
 
@@ -111,14 +129,14 @@ starts from a settled point at 25 C and runs out to each end in 5 C steps.
 
 The loop sweep of the DC-solution bench (the mirror gates driven, the OTA output left open)
 failed at slow_cold above a VSG of about 0.2 V, where the npn models carry picoamperes at
--40 C. It now stops at VDD - 0.25 V, where the whole macro draws 2.5 nA at slow_cold
-(a hand run of the bench's deck with the supply current printed).
+-40 C. At 1.08 V it now stops at a VSG of 0.3 V, where the whole macro draws 1.5 uA,
+and elsewhere at 50 mV (hand runs of the bench's deck with the supply current printed).
 
 Core supply rejection
 ---------------------
 
-The worst PSRR from DC to 10 kHz is 36.4 to 37.4 dB over the three corners against the
-45 dB row (whole sign-off run, schematic). The buffer passes VBG through, so the miss is the
+The worst PSRR from DC to 10 kHz is 37.2 to 37.4 dB over the three corners against the
+45 dB row (CI run of commit 3f552db, schematic). The buffer passes VBG through, so the miss is the
 core's. The resistive second-stage load returns vg to ground, so above a few kHz the
 mirrors' VSG follows VDD only through the core loop, whose gain falls with frequency. Three
 attempts were made:
@@ -131,4 +149,5 @@ attempts were made:
    capacitor.
 
 Attempts 2 and 3 reached 56 to 60 dB at tt and fast_hot, but at slow_cold the start-up did
-not release the core (35 kicks in one run). Neither sink stage was kept, and the row stays open in ``signoff/pending`` with its best figure.
+not release the core (35 kicks in one run). Neither sink stage was kept, and the row
+stays open in ``signoff/pending`` with its best figure.
