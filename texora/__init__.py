@@ -1,1 +1,1 @@
-"""Texora bandgap reference: tester trim procedure and bench helpers."""
+"""Texora bandgap reference: tester trim procedure and the model's parameter extraction."""

@@ -4,9 +4,10 @@ import os
 import sys
 from pathlib import Path
 
-from texora import spice, trim
+from benches.commands import spice
+from texora import trim
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 STATE_MV = (35.0, 75.0)       # drop across R0 in the settled core, over -40 to 85 C
 VREF_MV = (450.0, 750.0)
 SWEEP_TEMPS = [85 - 5 * step for step in range(26)]
@@ -210,7 +211,7 @@ def box_tc_ppm(vmax, vmin, v27, span=125.0):
 
 def main(argv):
     if len(argv) != 2 or argv[1] not in ("trim", "trim_tc"):
-        sys.exit("usage: python3 -m texora.bench trim|trim_tc")
+        sys.exit("usage: python3 -m benches.commands.tester trim|trim_tc")
     workdir = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         (run_trim if argv[1] == "trim" else run_trim_tc)(workdir)

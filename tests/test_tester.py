@@ -1,23 +1,24 @@
-"""Tests of the command benches' own measurements."""
+"""Tests of the tester command benches' own measurements."""
 
 import pytest
 
-from texora import bench, spice
+from benches.commands import spice
+from benches.commands import tester
 
 
 def test_box_tc_known_answer():
     # 7.5 mV over 125 C at 600 mV is exactly 100 ppm/C
-    assert bench.box_tc_ppm(603.75, 596.25, 600.0) == pytest.approx(100.0)
+    assert tester.box_tc_ppm(603.75, 596.25, 600.0) == pytest.approx(100.0)
 
 
 def test_box_tc_catches_a_factor_of_two_and_a_swap():
-    assert bench.box_tc_ppm(601.875, 598.125, 600.0) == pytest.approx(50.0)
-    assert bench.box_tc_ppm(598.125, 601.875, 600.0) == pytest.approx(-50.0)
+    assert tester.box_tc_ppm(601.875, 598.125, 600.0) == pytest.approx(50.0)
+    assert tester.box_tc_ppm(598.125, 601.875, 600.0) == pytest.approx(-50.0)
 
 
 def test_box_tc_rejects_a_dead_output():
     with pytest.raises(ValueError):
-        bench.box_tc_ppm(1.0, 0.0, 0.0)
+        tester.box_tc_ppm(1.0, 0.0, 0.0)
 
 
 def test_figures_are_read_by_name():
@@ -34,48 +35,48 @@ def test_missing_or_garbled_figure_fails(text):
 @pytest.mark.parametrize("values, expected", [((55.0, 70.0), True), ((70.0, 30.0), False), ((20.0, 55.0), False)])
 def test_state_check_holds_every_point(values, expected):
     if expected:
-        bench.check_state("case", values, [600.0])
+        tester.check_state("case", values, [600.0])
     else:
         with pytest.raises(spice.SimulationError):
-            bench.check_state("case", values, [600.0])
+            tester.check_state("case", values, [600.0])
 
 
 def test_state_check_rejects_resistive_state_output():
     with pytest.raises(spice.SimulationError):
-        bench.check_state("case", [55.0], [200.0])
+        tester.check_state("case", [55.0], [200.0])
 
 
 def smooth_curve():
     # a settled sweep from 85 C down: a parabola of 2 mV bow around 600 mV
-    return [600.0 - 2.0 * ((t - 22.5) / 62.5) ** 2 for t in bench.SWEEP_TEMPS]
+    return [600.0 - 2.0 * ((t - 22.5) / 62.5) ** 2 for t in tester.SWEEP_TEMPS]
 
 
 def test_sweep_check_passes_a_settled_curve():
     curve = smooth_curve()
     v27 = 600.0 - 2.0 * ((27 - 22.5) / 62.5) ** 2
-    bench.check_sweep(v27, curve, [55.0] * len(curve))
+    tester.check_sweep(v27, curve, [55.0] * len(curve))
 
 
 def test_sweep_check_catches_a_jump():
     curve = smooth_curve()
     curve[20:] = [value - 10.0 for value in curve[20:]]
     with pytest.raises(spice.SimulationError, match="jumps"):
-        bench.check_sweep(curve[11] + 0.0, curve, [55.0] * len(curve))
+        tester.check_sweep(curve[11] + 0.0, curve, [55.0] * len(curve))
 
 
 def test_sweep_check_catches_a_branch_away_from_the_operating_point():
     curve = [value - 2.0 for value in smooth_curve()]
     with pytest.raises(spice.SimulationError, match="27 C"):
-        bench.check_sweep(600.0, curve, [55.0] * len(curve))
+        tester.check_sweep(600.0, curve, [55.0] * len(curve))
 
 
 def test_sweep_has_26_points_from_85_to_minus_40():
-    assert len(bench.SWEEP_TEMPS) == 26
-    assert bench.SWEEP_TEMPS[0] == 85 and bench.SWEEP_TEMPS[-1] == -40
+    assert len(tester.SWEEP_TEMPS) == 26
+    assert tester.SWEEP_TEMPS[0] == 85 and tester.SWEEP_TEMPS[-1] == -40
 
 
 def test_first_guess_follows_vbe():
-    cold, hot = bench.nodesets(-40)[0], bench.nodesets(85)[0]
+    cold, hot = tester.nodesets(-40)[0], tester.nodesets(85)[0]
     assert float(cold["va"]) > 0.7 > 0.6 > float(hot["va"])
     assert float(cold["va"]) - float(cold["vq8"]) < float(hot["va"]) - float(hot["vq8"])
 
