@@ -17,7 +17,7 @@ all: cells layout
 # regenerate the typed-out core netlist
 cells: cells/tx_core.sp
 
-cells/tx_core.sp: tools/gen_core.py
+cells/tx_core.sp: tools/gen_core.py tools/core_sizes.py
 	$(PYTHON) tools/gen_core.py
 
 # the drawn core and the netlist that is simulated for it
