@@ -27,5 +27,10 @@ meas ac psrr_vbg_db min rej_vbg from=1 to=10k
 meas ac psrr_vbg_1meg_db find rej_vbg at=1meg
 let buf_gain = db(v(vref)/v(xdut.xref.vbg))
 meas ac buf_gain_10k_db find buf_gain at=10k
+
+* the PSRR curve for the datasheet plot, into the run's folder (tools/plot_datasheet.py)
+set wr_singlescale
+set wr_vecnames
+wrdata psrr_curve.txt rej
 .endc
 .end

@@ -40,5 +40,10 @@ let now = on[1,last]
 let before = on[0,last-1]
 let kicks = on[0] + mean(now*(1 - before))*last
 echo "kicks = $&kicks"
+
+* the supply and VREF waveforms for the datasheet plot, into the run's folder (tools/plot_datasheet.py)
+set wr_singlescale
+set wr_vecnames
+wrdata startup_curve.txt v(vsup) v(vref)
 .endc
 .end
