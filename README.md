@@ -210,7 +210,7 @@ uses VREF is enabled.
 | `cells/` | one SPICE subcircuit a block, and `texora.sp` with `tx_ref` and `texora` |
 | `benches/` | ngspice testbenches |
 | `texora/` | the trim procedure and the two command benches (`trim`, `trim_tc`) |
-| `tools/` | `gen_core.py`, which writes `cells/tx_core.sp`, `draw_core.py`, which draws tx_core from the same sizes (`core_sizes.py`), `own_netlist.py`, `plot_core.py`, `fit_law.py`, and `kit_rules.py`, which measures the kit's LU.b and wide-line space rules on a GDS |
+| `tools/` | `gen_core.py`, which writes `cells/tx_core.sp`, `draw_core.py`, which draws tx_core from the same sizes (`core_sizes.py`), `own_netlist.py`, `plot_core.py`, `fit_law.py`, `kit_rules.py`, which measures the kit's LU.b and wide-line space rules on a GDS, and `plot_datasheet.py`, which generates the datasheet plots in `doc/` (`make plots`) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests and the planted faults |
 | `doc/` | design review, failures and block bench results |
