@@ -100,10 +100,13 @@ PLOTS := build/plots
 
 plots: cells layout
 	for corner in $(CORNERS); do \
-	  $(SIGNOFF) sim $(CONFIG) trim_tc --corner $$corner --samples 0 --out $(PLOTS)/trim_tc_$$corner || exit 1; \
+	  $(SIGNOFF) sim $(CONFIG) trim_tc --corner $$corner --samples 0 --at vdd=1.2 --out $(PLOTS)/trim_tc_$$corner || exit 1; \
 	  $(SIGNOFF) sim $(CONFIG) psrr --corner $$corner --out $(PLOTS)/psrr_$$corner || exit 1; \
 	  $(SIGNOFF) sim $(CONFIG) startup --corner $$corner --out $(PLOTS)/startup_$$corner || exit 1; \
 	  $(SIGNOFF) sim $(CONFIG) code_sweep --corner $$corner --at temp=27 --out $(PLOTS)/code_sweep_$$corner || exit 1; \
+	done
+	for corner in tt slow_cold; do \
+	  $(SIGNOFF) sim $(CONFIG) noise --corner $$corner --out $(PLOTS)/noise_$$corner || exit 1; \
 	done
 	$(PYTHON) tools/plot_datasheet.py $(PLOTS) doc
 

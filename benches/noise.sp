@@ -22,5 +22,12 @@ setplot noise1
 print all
 let vn_10k_uv = onoise_spectrum*1e6
 echo "vn_10k_uv = $&vn_10k_uv"
+
+* spectrum for the datasheet
+noise v(vref) Vsup dec 10 1 10meg
+setplot noise2
+set wr_singlescale
+set wr_vecnames
+wrdata noise_curve.txt onoise_spectrum
 .endc
 .end

@@ -152,6 +152,9 @@ def parameters(figures, vdd0):
     _, tc1, tc2 = relative_tc(temps, [get(f"r0_c16_{x}_kohm") * 1e3 for x in labels])
     params.update({"r0": r0, "r0_lsb": step, "r0_tc1": tc1, "r0_tc2": tc2, "r0_law_lsb": miss})
 
+    # R1 against R3 sets the CTAT share of VBG; the unit counts fix it
+    params["r1a_over_r3"] = params["r1a"] / params["r3"]
+
     # mirror, amplifier and buffer
     loop_labels = [label(t) for t in LOOP_TEMPS]
     low, high = SUPPLIES

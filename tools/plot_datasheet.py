@@ -1,19 +1,5 @@
 #!/usr/bin/env python3
-"""Generate the datasheet plots in doc/ from the bench runs that make plots leaves in build/plots.
-
-Every PNG that it writes is generated: run make plots, never edit the pictures by hand.
-
-    python3 tools/plot_datasheet.py [RUNS [DOC]]     (defaults: build/plots and doc)
-
-It reads, for each corner (tt, slow_cold, fast_hot), the runs of signoff sim:
-    RUNS/trim_tc_CORNER      VREF over -40 to 85 C after the tester trim (nominal part)
-    RUNS/psrr_CORNER         PSRR at VREF from 1 Hz to 10 MHz (psrr_curve.txt)
-    RUNS/startup_CORNER      VDD and VREF from the 10 us supply ramp (startup_curve.txt)
-    RUNS/code_sweep_CORNER   VREF at each trim code, 27 C
-and fails with a message naming the file when a run, a curve or a figure is missing or not a number.
-Each curve is held to the figures that its bench printed, so that a curve from another run fails.
-There is no noise plot yet: benches/noise.sp computes the density at 10 kHz alone.
-"""
+"""Datasheet plots, generated from the runs of make plots."""
 
 import math
 import re
@@ -21,6 +7,7 @@ import sys
 from pathlib import Path
 
 CORNERS = ["tt", "slow_cold", "fast_hot"]
+NOISE_CORNERS = ["tt", "slow_cold"]
 COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
 SWEEP_TEMPS = [85 - 5 * step for step in range(26)]   # vout_t0 is 85 C, vout_t25 is -40 C
 CODES = range(32)
@@ -174,6 +161,16 @@ def read_code_sweep(runs, corner):
     return [values[name] for name in names], supply
 
 
+def read_noise(runs, corner):
+    """Frequency (Hz) and output noise density (uV/rtHz) at VREF."""
+    folder = one_folder(runs / f"noise_{corner}", "noise", corner)
+    freq, density = curve(folder / "noise_curve.txt", ["frequency", "onoise_spectrum"])
+    printed = figures(folder / "run.log", ["vn_10k_uv"])
+    at_10k = density[min(range(len(freq)), key=lambda k: abs(freq[k] - 1e4))] * 1e6
+    agree(f"{folder}: noise at 10 kHz (uV/rtHz)", at_10k, printed["vn_10k_uv"], 1e-3)
+    return freq, [value * 1e6 for value in density], supply_and_temp(folder / "run.sp")
+
+
 def pyplot():
     try:
         import matplotlib
@@ -216,6 +213,20 @@ def plot_psrr(plt, data, path):
     ax.set_xlabel("Frequency (Hz)")
     ax.set_ylabel("PSRR at VREF (dB)")
     ax.set_title("Supply rejection at VREF, 10 pF load, code 16")
+    ax.set_xlim(1, 1e7)
+    ax.grid(True, which="both", linewidth=0.4)
+    ax.legend(fontsize=8)
+    save(plt, fig, path)
+
+
+def plot_noise(plt, data, path):
+    fig, ax = plt.subplots(figsize=SIZE_IN)
+    for corner, (freq, density, (supply, temp)) in data.items():
+        ax.loglog(freq, density, color=COLOURS[corner], label=f"{corner}, {supply:g} V, {temp:g} °C")
+    ax.axvline(1e4, color="grey", linewidth=0.8, linestyle=":")
+    ax.set_xlabel("Frequency (Hz)")
+    ax.set_ylabel("Output noise (uV/rtHz)")
+    ax.set_title("Noise density at VREF, 10 pF load, code 16")
     ax.set_xlim(1, 1e7)
     ax.grid(True, which="both", linewidth=0.4)
     ax.legend(fontsize=8)
@@ -270,7 +281,7 @@ def main(argv):
     doc = Path(argv[2] if len(argv) > 2 else "doc")
     try:
         plt = pyplot()
-        trim_tc, psrr, startup, code_sweep = {}, {}, {}, {}
+        trim_tc, psrr, startup, code_sweep, noise = {}, {}, {}, {}, {}
         for corner in CORNERS:
             trim_tc[corner] = read_trim_tc(runs, corner)
             mv, code, supply = trim_tc[corner]
@@ -286,9 +297,14 @@ def main(argv):
             code_sweep[corner] = read_code_sweep(runs, corner)
             mv, _ = code_sweep[corner]
             print(f"code_sweep {corner}: VREF {mv[0]:.1f} mV at code 0 to {mv[-1]:.1f} mV at code 31", flush=True)
+        for corner in NOISE_CORNERS:
+            noise[corner] = read_noise(runs, corner)
+            freq, density, _ = noise[corner]
+            print(f"noise {corner}: {len(freq)} points, {density[0]:.2f} uV/rtHz at 1 Hz", flush=True)
         doc.mkdir(parents=True, exist_ok=True)
         plot_vref_temperature(plt, trim_tc, doc / "vref_temperature.png")
         plot_psrr(plt, psrr, doc / "psrr.png")
+        plot_noise(plt, noise, doc / "noise.png")
         plot_startup(plt, startup, doc / "startup.png")
         plot_trim_code(plt, code_sweep, doc / "trim_code.png")
     except PlotError as error:

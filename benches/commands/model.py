@@ -184,11 +184,27 @@ def run_core(workdir, vdd):
         figures[f"q8_vbe_{name}_mv"] = raw[f"vbe8_{name}"] * 1e3
         figures[f"q8_vbe2_{name}_mv"] = raw[f"vbe8x2_{name}"] * 1e3
         for code in model.CODES:
-            through = raw[f"rest_c{code}_{name}"] - raw[f"loaded_c{code}_{name}"]
-            if through <= 0:
-                raise spice.SimulationError(f"R0 at code {code}, {t} C carries no current")
-            figures[f"r0_c{code}_{name}_kohm"] = raw[f"drop_c{code}_{name}"] / through / 1e3
+            figures[f"r0_c{code}_{name}_kohm"] = r0_from_currents(
+                raw[f"drop_c{code}_{name}"], raw[f"rest_c{code}_{name}"], raw[f"loaded_c{code}_{name}"]) / 1e3
     return figures
+
+
+def r0_from_currents(drop, rest, loaded):
+    """R0 from Q8's source current with nothing across R0 and with the core's drop across it."""
+    through = rest - loaded
+    if drop <= 0 or through <= 0:
+        raise spice.SimulationError(f"R0 carries {through:.3e} A for a drop of {drop:.4f} V")
+    return drop / through
+
+
+def worst_difference(temps, model_curve, macro):
+    """Largest distance of the model from the transistors, and where, in mV and C."""
+    missing = [t for t in temps if t not in macro]
+    if missing or len(model_curve) != len(temps):
+        raise spice.SimulationError(f"the curves do not cover the same temperatures ({missing})")
+    errors = [abs(value - macro[t]) for t, value in zip(temps, model_curve)]
+    worst = errors.index(max(errors))
+    return errors[worst], temps[worst]
 
 
 def run_loop(workdir, core, vdd):
@@ -279,7 +295,7 @@ def run(workdir, compare=True):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     params = model.parameters(figures, vdd)
-    for name in model.MODEL_KEYS[2:] + ("q1_fit_mv", "q8_fit_mv", "r0_law_lsb"):
+    for name in model.MODEL_KEYS[2:] + ("q1_fit_mv", "q8_fit_mv", "r0_law_lsb", "r1a_over_r3"):
         print(f"{name} = {params[name]:.6g}")
     curve, ends = run_model(workdir, params, vdd)
     print(f"vref_c0_mv = {ends[0]:.4f}")
@@ -287,14 +303,12 @@ def run(workdir, compare=True):
     if not compare:
         return
     macro = run_transistors(workdir)
-    errors = []
     for celsius, value in zip(MODEL_TEMPS, curve):
         print(f"model_{model.label(celsius)}_mv = {value:.4f}")
         print(f"macro_{model.label(celsius)}_mv = {macro[celsius]:.4f}")
-        errors.append(abs(value - macro[celsius]))
-    worst = errors.index(max(errors))
-    print(f"err_at_c = {MODEL_TEMPS[worst]}")
-    print(f"err_mv = {max(errors):.4f}")
+    error, where = worst_difference(MODEL_TEMPS, curve, macro)
+    print(f"err_at_c = {where}")
+    print(f"err_mv = {error:.4f}")
 
 
 def main(argv):
