@@ -10,15 +10,22 @@ CORNERS := tt slow_cold fast_hot
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all typical test check cells layout gds picture code-sweep ota-offset buf-ol mirror-ratio loop-dc loop-dc-core code-change trimdrv-static blocks startup-mc crossings plots clean
+.PHONY: all typical test check cells layout model gds picture code-sweep ota-offset buf-ol mirror-ratio loop-dc loop-dc-core code-change trimdrv-static blocks startup-mc crossings plots clean
 
-all: cells layout
+all: cells layout model
 
 # regenerate the typed-out core netlist
 cells: cells/tx_core.sp
 
 cells/tx_core.sp: tools/gen_core.py tools/core_sizes.py
 	$(PYTHON) tools/gen_core.py
+
+# the Verilog-A model, compiled for ngspice
+model: build/model/texora.osdi
+
+build/model/texora.osdi: model/texora.va
+	mkdir -p build/model
+	openvaf model/texora.va -o $@
 
 # the drawn core and the netlist that is simulated for it
 layout: build/netlists/tx_core.spice
@@ -42,7 +49,7 @@ typical: cells layout
 	$(SIGNOFF) sim $(CONFIG) idd --corner tt --out build/typical/idd
 
 # the tests: trim procedure and bench measurements, then the whole sign-off
-test: cells layout
+test: cells layout model
 	$(PYTHON) -m pytest -q tests
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run $(CORE_CONFIG)
