@@ -10,7 +10,7 @@ CORNERS := tt slow_cold fast_hot
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all typical test check cells layout model gds picture code-sweep ota-offset buf-ol mirror-ratio loop-dc loop-dc-core code-change trimdrv-static blocks startup-mc crossings plots clean
+.PHONY: all typical test check cells layout model model-cards gds picture code-sweep ota-offset buf-ol mirror-ratio loop-dc loop-dc-core code-change trimdrv-static blocks startup-mc crossings plots clean
 
 all: cells layout model
 
@@ -26,6 +26,13 @@ model: build/model/texora.osdi
 build/model/texora.osdi: model/texora.va
 	mkdir -p build/model
 	openvaf model/texora.va -o $@
+
+# the model's parameter cards at each corner, from the block benches of the nominal part
+model-cards: cells layout
+	for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) model_parameters --corner $$corner --samples 0 --out build/model/$$corner || exit 1; \
+	  cp build/model/$$corner/spec/model_parameters/$$corner/texora_model.lib model/texora_$$corner.lib || exit 1; \
+	done
 
 # the drawn core and the netlist that is simulated for it
 layout: build/netlists/tx_core.spice
