@@ -10,7 +10,7 @@ CORNERS := tt slow_cold fast_hot
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all typical test check cells layout gds picture code-sweep ota-offset buf-ol mirror-ratio loop-dc loop-dc-core code-change trimdrv-static blocks startup-mc crossings clean
+.PHONY: all typical test check cells layout gds picture code-sweep ota-offset buf-ol mirror-ratio loop-dc loop-dc-core code-change trimdrv-static blocks startup-mc crossings trim-yield clean
 
 all: cells layout
 
@@ -93,6 +93,28 @@ trimdrv-static: cells
 	$(call each_corner,trimdrv_static)
 
 blocks: code-sweep ota-offset buf-ol mirror-ratio loop-dc loop-dc-core code-change trimdrv-static
+
+# trim yield of the Verilog-A model, 1000 parts drawn from 30 mismatch samples at each corner
+TRIM_YIELD := build/trim_yield
+
+# The three corners run side by side, two cores each, to leave the rest of the machine free.
+trim-yield: cells layout
+	mkdir -p $(TRIM_YIELD)
+	set --; \
+	for corner in $(CORNERS); do \
+	  echo "trim-yield: model benches at $$corner, log in $(TRIM_YIELD)/$$corner.log"; \
+	  { $(SIGNOFF) sim $(CONFIG) model_parameters --corner $$corner --samples 0 -j 2 --out $(TRIM_YIELD)/$${corner}_nominal && \
+	    $(SIGNOFF) sim $(CONFIG) model_parameters --corner $$corner --samples 30 -j 2 --out $(TRIM_YIELD)/$${corner}_samples; \
+	  } > $(TRIM_YIELD)/$$corner.log 2>&1 & \
+	  set -- "$$@" "$$corner:$$!"; \
+	done; \
+	status=0; \
+	for job in "$$@"; do \
+	  if wait $${job#*:}; then echo "trim-yield: model benches at $${job%%:*} done"; \
+	  else echo "trim-yield: signoff failed at $${job%%:*}, see $(TRIM_YIELD)/$${job%%:*}.log"; status=1; fi; \
+	done; \
+	exit $$status
+	$(PYTHON) -m benches.commands.trim_yield --runs $(TRIM_YIELD) --parts 1000 --samples 30
 
 clean:
 	rm -rf build
