@@ -77,14 +77,17 @@ where that test is not built yet, the finding stands in ``signoff/pending``.
      - A 170 um2 input pair alone gives 0.42 mV offset sigma.
      - serious
      - The pair is 340 um2 a device (10u/34u).
-     - ``tc`` over 30 samples; the offset spread over 30 samples is not printed apart yet.
+     - ``tc`` over 30 samples; ``make trim-yield`` prints the amplifier's offset (``vos``)
+       of each of 30 mismatch samples at each corner, from the model bench's block benches.
    * - R9
      - M3's drain sits at 0.6 V and M1's at VBE(T), so the mirror ratio drifts over
        temperature.
      - serious
      - A PMOS cascode on M3 whose gate sits one NMOS VGS below va, so M3's drain follows
        M1's. Longer legs were tried first and cost the core loop its phase margin.
-     - ``make mirror-ratio`` prints I3/I1 at -40, 27 and 85 C on the core's own nodes.
+     - ``make mirror-ratio`` prints I3/I1 at -40, 27 and 85 C on the core's own nodes. The
+       model bench takes I3/I1 at -40, 27 and 85 C from the mirror biased at the core's
+       levels, and the row ``model`` holds the model to the transistors over temperature.
    * - R10
      - The TC budget left out M1 against M2 and the buffer offset, and summed at 2.2 sigma.
      - serious

@@ -330,3 +330,18 @@ transient of ``op_check`` leaves it and settles at 599.39 mV. The benches' initi
 now also place the pull-down's gate (0 V) and the sense diode (VDD - 0.45 V), which gives
 the settled point there (hand run of the ``op_check`` deck). The ``state_*`` rows would
 fail any bench whose operating point lands on it.
+
+
+Model benches that found false states
+-------------------------------------
+
+The model bench first read the amplifier's offset with its output on a voltage source and
+the input difference swept, and the mirror's ratios with its gate voltage swept. Each
+sweep began from an operating point solved from scratch, and at -40 C those points fell
+back to ngspice's transient operating point. A servo in the bench, which sets vb - va so
+that M1 carries the core's current, replaced both sweeps with one operating point. Left
+unbounded, the servo found a state with vb near 100 V. With the start-up in the bench and
+va held by a source, it found another with flag low and the mirror gates pulled to VSS,
+because the start-up's reference leg grows with the gates' drive while its sense npn does
+not. The servo is now bounded to 10 mV, and that bench leaves the start-up out and holds
+flag, kick and late at their settled levels (model bench, all three corners).
