@@ -20,12 +20,15 @@ XMR nsink nd1 VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.4p ad=1.4p ps=9u pd=9u  ;
 XMD nsink nsink VSS VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u  ; sink diode, small gate keeps nsink fast
 XMS sink_mid nsink VSS VSS sg13_lv_nmos w=4u l=1u ng=4 as=1.4p ad=1.4p ps=10u pd=10u  ; four diodes, matches MP2 at balance
 
-* Cascode the sink. Without it the sink's output resistance ties vg to VSS as strongly
-* as MP2 ties it to VDD, and the mirror gates no longer follow the supply.
+* Cascode the sink and hold its source still. Without the cascode the sink's output
+* resistance ties vg to VSS as strongly as MP2 ties it to VDD, and the mirror gates no
+* longer follow the supply. The cascode alone gains only about 20 in this kit, even at long
+* L, and the supply ripple it let through to XMS's drain was half of the error the core loop
+* had to reject at 10 kHz. XMG drives the cascode gate to keep sink_mid at its own VGS, which
+* cuts that ripple about ten times.
 XMSC vgo ncas sink_mid VSS sg13_lv_nmos w=8u l=0.5u ng=4 as=2.7p ad=2.7p ps=20u pd=20u  ; wide and short, low VDS,sat above XMS
-XMR2 ncas nd1 VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.4p ad=1.4p ps=9u pd=9u  ; second replica of ML1, cascode bias current
-XMDC1 ncas ncas ndc VSS sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u  ; two narrow, long devices in series: ncas sits about 0.2 V above nsink
-XMDC2 ndc ncas VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+XMR2 ncas nd1 VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.4p ad=1.4p ps=9u pd=9u  ; second replica of ML1, XMG's load
+XMG ncas sink_mid VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u  ; sets sink_mid at 0.17 to 0.32 V, enough for XMS when hot and for XMSC at slow_cold
 
 
 * Start-up hold: while the start-up acts (flag low, kick and late high), MP2's source switch is
@@ -38,8 +41,15 @@ XMH1 nd2 hold nd1 VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=5.4u pd
 XMH2 ncas kick VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u      ; pulls the cascode gate below its threshold
 
 * Miller compensation
-XCC vgo ncc cap_cmim w=86u l=86u                                              ; 11 pF: unity gain near 150 kHz, below the core's own poles, for 10 dB of gain margin
-XRZ ncc nd2 VSS rhigh w=0.5u l=15u b=0                                         ; 41 kohm, zero above the unity gain for phase lead
+* Size the capacitor between two crossings of the ranges. PSRR at ss, 85 C and 1.08 V needs
+* loop gain at 10 kHz, and the gain margin at ff, -40 C and 1.32 V needs a low unity gain,
+* because the core's lag at vb, the long input pair and the output pole pile up near 800 kHz
+* there. The regulated cascode leaves room for 14.7 pF. XMS now runs at a higher VDS, and its
+* DIBL raises the second stage's current by up to a quarter, which moved the nulling zero
+* down. XRZ is shorter to put the zero back near 500 kHz at slow_cold and 1.4 MHz at ff and
+* -40 C. The old 49 kohm left it at 370 kHz at slow_cold and cost 1.4 dB of gain margin there.
+XCC vgo ncc cap_cmim w=99u l=99u                                              ; 14.7 pF
+XRZ ncc nd2 VSS rhigh w=0.5u l=13u b=0                                         ; 42 kohm at 27 C
 
 * wire loads
 XCP1 nd1 VSS cparasitic c=5f
