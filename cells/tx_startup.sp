@@ -47,7 +47,7 @@ XMPD2 pd1 pull VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.7u p
 * The capacitor is placed on va and the resistor on VSS: a kit resistor whose other
 * node has no DC path but a capacitor stops ngspice's operating point at -40 C.
 XCLAG va lag cap_cmim w=35u l=35u                                                               ; 1.8 pF
-XRLAG lag VSS VSS rhigh w=0.5u l=19u b=0                                                        ; 26 kohm
+XRLAG lag VSS VSS rhigh w=0.5u l=19u b=0                                                        ; 62 kohm at 27 C
 
 * wire loads
 XCP1 ptat VSS cparasitic c=2f

@@ -171,8 +171,34 @@ four times) left the gain margin at 5 to 9 dB, because the sink path's pole and 
 own lag at vb (the trim switches hang about 3.6 pF on R0's nodes) pile up near 600 kHz.
 Three changes brought it above 10 dB: a short-channel replica and sink, so that the sink
 path is fast; an RC on va that matches R0's lag on vb, so that the core's two branches
-move together; and 11 pF with 41 kohm. Each picofarad more costs about 0.2 dB of supply
-rejection at 10 kHz, which is why the capacitor stops there.
+move together; and 11 pF with a nulling resistor of 49 kohm (its comment said 41 kohm). Each
+picofarad more costs about 0.2 dB of supply rejection at 10 kHz, which is why the capacitor
+stopped there.
+
+That circuit missed at two crossings of the ranges (``make crossings`` at commit eab4584,
+schematic): PSRR read 43.98 dB at ss, 85 C and 1.08 V, and the gain margin 9.22 dB at ff,
+-40 C and 1.32 V. Probes of the loop showed why. At ss and 85 C half of the supply error
+that the loop must reject at 10 kHz was ripple at the sink's cascode source (sink_mid), let
+through because the cascode gains only about 20 in this kit even at long L. At ff and -40 C
+the replica sink, which copies the first stage's output around the Miller capacitor, held
+the loop gain up near the phase crossover (about 800 kHz). Three changes were run at both
+crossings (benches ``psrr`` and ``pm_core``, schematic):
+
+1. A 30 kHz low-pass on the sink's gate, with the Miller capacitor at 8.7 pF and the nulling
+   resistor at 73 kohm: PSRR 45.66 dB, but the gain margin 9.02 dB, because the larger
+   resistor put the nulling zero below the -180 degree frequency.
+2. A regulated sink cascode (XMG holds sink_mid at its own VGS and drives the cascode's
+   gate) with 13.8 pF: PSRR 46.14 dB and gain margin 10.11 dB. It passed, with 0.11 dB to
+   spare. The regulated node raised XMS's VDS and the second stage's current, which moved
+   the nulling zero down to about 370 kHz at slow_cold.
+3. The regulated cascode with 14.7 pF and 42 kohm: PSRR 45.69 dB and gain margin 10.80 dB,
+   phase margins 72.8 degrees or more. The ripple at sink_mid fell from 4.7e-2 to 4.7e-3 V/V.
+   At the sign-off corners it read PSRR 50.06, 47.33 and 51.32 dB and gain margins of 16.00,
+   12.10 and 12.08 dB or more (tt, slow_cold, fast_hot).
+
+The third is the circuit now (``make crossings`` at commit a0b755b meets both rows at every
+crossing, Block benches). The capacitor alone could not meet both, because it moves the
+loop gain at 10 kHz and the gain margin decibel for decibel.
 
 Start-up overshoot, collapse and stalls
 ---------------------------------------
@@ -306,7 +332,20 @@ crossing's decks, with one change each:
 The pull-down's current comes from a PMOS whose gate is on VSS, so it is 2.8 times larger
 at ff, -40 C and 1.32 V than at ss, -40 C and 1.08 V (3.2 and 1.16 uA 2 us after the
 ramp), and any rate low enough for ff costs the slow corner half of its start-up margin.
-Attempt 4 is the best so far but has not been run over the rows and samples. The miss is
+5. Attempt 4 over the sign-off rows, the crossings and 30 mismatch samples, with the third
+   of the rate made from six 0.5u/8u devices in series (the kit's models are not stated
+   beyond 8 um), on the previous amplifier. It rises once at ff, -40 C and 1.32 V (2.9%
+   from the ramp, 3.8% from the resistive state), but the six short devices pull more
+   slowly than the two 24 um ones of the hand run: the start-up takes 47.4 us at slow_cold,
+   51.5 us at ss, 85 C and 1.08 V, and up to 51.45 us over the slow_cold samples. At
+   fast_hot both changes raise the overshoot, to 10.9% from the ramp and 12.3% from the
+   resistive state over the samples, and 1 ms ramps overshoot by 5 to 6% while VDD is still
+   below 1 V.
+
+No rate of the pull-down keeps the slow corner's start-up within 50 us and the fast one's
+overshoot within 10%, because the injector's current grows 2.8 times from the slow corner to
+the fast one. The cell is unchanged. With the amplifier of commit a0b755b the crossing reads
+20.1% from the ramp and 29.1% from the resistive state (``make crossings``), and the miss is
 listed in ``signoff/pending``.
 
 Resistive-state bench off its state at the crossings
