@@ -15,6 +15,9 @@ Xdut vdd 0 vref vref vg vg t4 t3 t2 t1 t0 tx_ref
 .csparam vsg_start={vsg_start}
 .csparam vsg_step={vsg_step}
 Vbrk vdd vg DC 0.8
+* Guess the regulated sink cascode at the high-current end, where the sweep starts. Left to
+* itself, its first point fails at slow_cold.
+.nodeset v(xdut.xota.ncas)={vdd-0.1} v(xdut.xota.sink_mid)=0.3
 
 * Hold the start-up off: no pull-down and no hold of the amplifier.
 Vkick xdut.kick 0 DC 0

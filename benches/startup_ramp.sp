@@ -5,15 +5,20 @@
 .param vstart=0
 .param tstep={min(max(tramp/200, 20n), 0.2u)}
 .param tstop={tramp+100u}
+* Cap the internal step on the slow ramps. On the 1 ms ramp at slow_cold and tt the step had
+* grown to 0.2 us before the amplifier's release, whose edges take tens of nanoseconds, and
+* ngspice's step collapsed there.
+.param tmax={min(tstep, 0.1u)}
 .csparam tstep={tstep}
 .csparam tstop={tstop}
+.csparam tmax={tmax}
 .include benches/frame.inc
 Xdut vdd 0 vref t4 t3 t2 t1 t0 texora
 .save v(vsup) v(vref) v(xdut.xref.vb) v(xdut.xref.vq8) v(xdut.xref.kick)
 
 .control
 set num_threads=1
-tran $&tstep $&tstop
+tran $&tstep $&tstop 0 $&tmax
 let last = length(time) - 1
 let final = v(vref)[last]
 

@@ -200,6 +200,12 @@ The third is the circuit now (``make crossings`` at commit a0b755b meets both ro
 crossing, Block benches). The capacitor alone could not meet both, because it moves the
 loop gain at 10 kHz and the gain margin decibel for decibel.
 
+The regulated cascode made two benches harder to solve. The first point of ``loop_dc``, at a
+VSG of 0.8 V at slow_cold, no longer converged, and the bench now guesses ncas and
+sink_mid there. On the 1 ms ramp of ``startup_ramp`` at slow_cold and tt, ngspice's step
+had grown to 0.2 us when the amplifier was released, and it collapsed on the release's
+edges, which take tens of nanoseconds. The step is now capped at 0.1 us on that ramp.
+
 Start-up overshoot, collapse and stalls
 ---------------------------------------
 
