@@ -3,9 +3,9 @@ Block benches
 
 These benches check single findings of the design review outside the sign-off rows. You
 run them with ``make blocks`` or one target at a time, and ``make startup-mc`` and
-``make crossings`` run the longer sweeps. Every figure below was run on commit eab4584
-(2026-12-25) through ``signoff sim``, as the make targets run it, at each corner's own
-supply and temperature unless the table says otherwise.
+``make crossings`` run the longer sweeps. Every figure below was run through ``signoff sim``,
+as the make targets run it, on the circuit and benches of commit 66be7e1 (2026-12-26), at
+each corner's own supply and temperature unless the table says otherwise.
 
 The benches that ``signoff/texora.toml`` runs for the make targets simulate tx_core from
 its extracted layout and the other blocks from their schematics. ``make ota-offset`` and
@@ -13,6 +13,60 @@ its extracted layout and the other blocks from their schematics. ``make ota-offs
 tx_core by name and the held-off loop sweep does not converge on the extracted core.
 ``make startup-mc`` and ``make crossings`` use configurations of their own in
 ``benches/``, which simulate every block from its schematic.
+
+Model parameters
+----------------
+
+The model bench (``model`` in ``signoff/texora.toml``) takes the Verilog-A model's
+parameters from block benches at the run's own corner. tx_core's nodes are driven by
+sources: a sweep of va gives Q1's VBE against its current once R1A's current (read at 0.1 V)
+is taken away, a sweep of vq8 with vb following it gives Q8's, and R0 is read from Q8's
+source current with and without the running core's drop across it, at codes 0, 16 and 31.
+The bench current is 1 uA at 27 C, PTAT. VBE is fitted to vg - (vg - VBE0) T/T0 - eta VT
+ln(T/T0) at six temperatures. The mirror, amplifier and buffer are held at the core's
+levels, with a servo in the bench that sets the amplifier's input so that M1 carries the
+core's current, at -40, 27 and 85 C and at 1.08 and 1.32 V. The figures below are from the
+CI run of commit 66be7e1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VBE0, Q1 / Q8
+     - Fit residual
+     - R1A / R3
+     - R0 at code 16, step
+     - I3/I1
+     - Offsets, amplifier / buffer
+     - Model error
+   * - tt
+     - 646.99 / 591.89 mV
+     - 0.029 mV
+     - 367.38 / 212.19 kohm
+     - 52.045 kohm, 583.8 ohm
+     - 0.998764
+     - 81.6 / -4.0 uV
+     - 0.065 mV
+   * - slow_cold
+     - 654.93 / 599.86 mV
+     - 0.028 mV
+     - 403.81 / 233.20 kohm
+     - 57.178 kohm, 634.7 ohm
+     - 0.998683
+     - 106.9 / -64.5 uV
+     - 0.344 mV
+   * - fast_hot
+     - 640.89 / 585.72 mV
+     - 0.029 mV
+     - 330.95 / 191.17 kohm
+     - 46.965 kohm, 532.9 ohm
+     - 0.998883
+     - 58.8 / 45.7 uV
+     - 0.372 mV
+
+R0 at code 16 lies within 0.005 of a step of the straight line through codes 0 and 31 at
+every corner, so the switches add the same resistance at every code. The model's error is
+largest at 85 C at slow_cold and fast_hot.
 
 Trim law against the code sweep
 -------------------------------
@@ -31,19 +85,19 @@ design's constants (CTAT part 0.3531 V, r16 92.12) were fitted at tt on an earli
      - Residual of the design's law
      - Step
    * - tt
-     - 0.3523 V, 91.68
+     - 0.3524 V, 91.67
      - 0.046 mV
-     - 0.402 mV
+     - 0.388 mV
      - 1.97 to 3.78 mV
    * - slow_cold
-     - 0.3538 V, 93.01
-     - 0.039 mV
-     - 0.712 mV
+     - 0.3540 V, 93.01
+     - 0.040 mV
+     - 0.737 mV
      - 1.96 to 3.72 mV
    * - fast_hot
-     - 0.3556 V, 89.37
-     - 0.112 mV
-     - 1.183 mV
+     - 0.3556 V, 89.38
+     - 0.111 mV
+     - 1.174 mV
      - 1.99 to 3.84 mV
 
 The law's shape holds at every corner, but its constants move with the corner, so the
@@ -60,8 +114,8 @@ reads the change of VBG, each point settled by a transient.
 =========  ===========
 Corner     Gain to VBG
 =========  ===========
-tt         5.289
-slow_cold  5.328
+tt         5.288
+slow_cold  5.327
 fast_hot   5.247
 =========  ===========
 
@@ -144,12 +198,12 @@ from it. The trim commands read VREF from operating points of the same circuit.
 =========  ==============  ============  ===========
 Corner     Operating pt.   After 400 us  Difference
 =========  ==============  ============  ===========
-tt         597.83 mV       597.83 mV     0.025 uV
-slow_cold  599.35 mV       599.35 mV     0.015 uV
-fast_hot   595.48 mV       595.48 mV     0.093 uV
+tt         598.02 mV       598.02 mV     0.062 uV
+slow_cold  600.02 mV       600.02 mV     0.006 uV
+fast_hot   595.22 mV       595.22 mV     0.005 uV
 =========  ==============  ============  ===========
 
-At the crossings below the difference is at most 0.18 uV.
+At the crossings below the difference is at most 0.10 uV.
 
 Trim drivers
 ------------
@@ -161,13 +215,13 @@ of each code.
 =========  ===========================  ===========================  ============
 Corner     Rail at codes 0/15/16/31     Drivers' current, 15/16/31   Level error
 =========  ===========================  ===========================  ============
-tt         702, 736, 740, 797 mV        0.29, 0.44, 0.23 nA          0.8 uV
-slow_cold  744, 731, 733, 776 mV        0.01, 0.04, 0.001 nA         8.2 uV
-fast_hot   680, 729, 732, 802 mV        19.1, 11.3, 21.7 nA          11.2 uV
+tt         703, 737, 740, 797 mV        0.29, 0.44, 0.23 nA          1 uV
+slow_cold  776, 732, 734, 776 mV        0.01, 0.04, 0.001 nA         14.4 uV
+fast_hot   680, 728, 732, 802 mV        19.1, 11.3, 21.7 nA          11.2 uV
 =========  ===========================  ===========================  ============
 
-Code 0's window reads 0.77, 565 and 8.8 nA of driver current, because it overlaps the
-start-up, which lasts until about 27 us at slow_cold.
+Code 0's window reads 0.84, 906 and 8.8 nA of driver current, because it overlaps the
+start-up, which lasts until about 30 us at slow_cold.
 
 The code-change transient runs in the sign-off (``code_change``). Its figures and the
 rule that follows from them are in the README, under Trimming a part.
@@ -188,27 +242,28 @@ mismatch samples at each corner, from the schematic.
      - Resistive: peak above final
      - Kicks
    * - tt
-     - 9.1 to 12.9 us
-     - 0.80 to 1.97%
-     - 3.0 to 8.1 us
-     - 0.87 to 7.47%
+     - 11.6 to 13.0 us
+     - 0.25 to 6.81%
+     - 4.6 to 6.5 us
+     - 0.37 to 11.43%
      - 1 in every run
    * - slow_cold
-     - 15.7 to 19.4 us
-     - 0.27 to 2.43%
-     - 5.8 to 9.0 us
-     - 0.33 to 2.96%
+     - 18.6 to 21.3 us
+     - 0.04 to 4.89%
+     - 5.6 to 9.0 us
+     - 0.08 to 6.20%
      - 1 in every run
    * - fast_hot
-     - 9.0 to 10.0 us
-     - 2.31 to 4.52%
-     - 6.7 to 7.9 us
-     - 2.39 to 11.95%
+     - 9.2 to 11.5 us
+     - 1.01 to 7.79%
+     - 6.9 to 8.2 us
+     - 1.24 to 12.65%
      - 1 in every run
 
-Every sample reaches the settled core (the drop across R0 reads 38.3 to 70.4 mV at the
-end). Two samples at fast_hot overshoot by more than 10% from the resistive state (11.9%
-at most), which is listed in ``signoff/pending`` with the start-up's miss at the crossings.
+Every sample reaches the settled core (the drop across R0 reads 38.5 to 70.4 mV at the
+end). Two samples overshoot by more than 10% from the resistive state, 11.4% at tt and
+12.6% at fast_hot, which is listed in ``signoff/pending`` with the start-up's miss at the
+crossings.
 
 Crossings
 ---------
@@ -229,63 +284,58 @@ opposite the MOS.
      - Peak, ramp / resistive
      - Op. point error
    * - ss, -40 C, 1.08 V
-     - 47.9 dB
-     - 77.2 deg / 11.7 dB
+     - 47.8 dB
+     - 90.0 deg / 12.1 dB
      - 96.8 deg / 14.4 dB
-     - 16.8 us
-     - 0.3% / 0.4%
-     - 0.05 uV
+     - 20.1 us
+     - 0.1% / 0.2%
+     - 0.02 uV
    * - ss, 85 C, 1.08 V
-     - **44.0 dB**
-     - 69.4 deg / 14.9 dB
+     - 45.7 dB
+     - 72.8 deg / 15.5 dB
      - 95.8 deg / 15.9 dB
-     - 18.3 us
-     - 0.7% / 0.7%
-     - 0.07 uV
+     - 23.3 us
+     - 0.0% / 0.0%
+     - 0.02 uV
    * - ff, 85 C, 1.08 V
-     - 48.2 dB
-     - 62.6 deg / 11.4 dB
+     - 49.0 dB
+     - 66.0 deg / 11.8 dB
      - 92.7 deg / 14.1 dB
      - 9.2 us
-     - 2.7% / 3.8%
-     - 0.04 uV
+     - 0.9% / 0.9%
+     - 0.05 uV
    * - ff, -40 C, 1.32 V
-     - 55.7 dB
-     - 64.7 deg / **9.2 dB**
+     - 55.2 dB
+     - 76.0 deg / 10.8 dB
      - 93.4 deg / 12.4 dB
-     - 9.1 us
-     - **24.0% / 31.1%**
-     - 0.01 uV
+     - 9.3 us
+     - **20.1% / 29.1%**
+     - 0.002 uV
    * - ss, -40 C, 1.08 V, passives bcs
      - 50.4 dB
-     - 61.3 deg / 11.5 dB
-     - 93.7 deg / 12.9 dB
-     - 16.6 us
-     - 2.0% / 2.0%
-     - 0.04 uV
+     - 74.7 deg / 13.6 dB
+     - 93.6 deg / 13.0 dB
+     - 16.5 us
+     - 0.6% / 1.8%
+     - 0.10 uV
    * - ff, 85 C, 1.32 V, passives wcs
-     - 48.7 dB
-     - 73.9 deg / 14.8 dB
+     - 49.5 dB
+     - 75.5 deg / 15.6 dB
      - 97.1 deg / 14.7 dB
-     - 8.0 us
-     - 3.9% / 8.8%
-     - 0.18 uV
+     - 11.1 us
+     - 0.7% / 8.0%
+     - 0.06 uV
    * - ff, 85 C, 1.08 V, passives wcs
-     - 46.3 dB
-     - 73.4 deg / 14.9 dB
-     - 95.3 deg / 15.8 dB
-     - 8.9 us
-     - 0.3% / 0.5%
-     - 0.02 uV
+     - 47.3 dB
+     - 75.1 deg / 15.7 dB
+     - 95.4 deg / 15.8 dB
+     - 12.5 us
+     - 0.0% / 0.1%
+     - 0.06 uV
 
 The loop bench finds one DC solution at every crossing, the start-up kicks once in every
-run, and the buffer's open-loop gain stays at 70.1 dB or more. Three figures miss their
-bars, and are listed in ``signoff/pending``:
-
-- PSRR at ss, 85 C and 1.08 V reads 44.0 dB against 45 dB. The core loop's gain at 10 kHz
-  is lowest there, and more of it would cost the gain margin, which is thinnest at the
-  opposite crossing.
-- The core loop's gain margin at ff, -40 C and 1.32 V reads 9.2 dB against the project's
-  10 dB, where the input pair's gm is highest.
-- The start-up overshoots at ff, -40 C and 1.32 V (see Design failures, "Start-up overshoot
-  at ff and -40 C").
+run, and the buffer's open-loop gain stays at 70.1 dB or more. PSRR and the core loop's
+gain margin now hold at every crossing, with 0.7 dB to spare at ss, 85 C and 1.08 V and
+0.8 dB at ff, -40 C and 1.32 V (see Design failures, "Core loop gain margin"). One figure
+misses its bar, and is listed in ``signoff/pending``: the start-up overshoots at ff, -40 C
+and 1.32 V (see Design failures, "Start-up overshoot at ff and -40 C").

@@ -114,8 +114,10 @@ where that test is not built yet, the finding stands in ``signoff/pending``.
      - One trim bench sweeping temperature at every supply wastes 180 of 270 sweeps.
      - serious
      - ``trim`` and ``trim_tc`` are separate commands; the fault is aimed at the start-up row.
-     - The whole sign-off run, its time recorded in the README (on 8 cores; the run on 2
-       cores is not done yet and is listed in ``signoff/pending``).
+     - The whole CI run on a clean clone held to two cores (``taskset -c 0,1``), its time
+       recorded in the README: 22 min 15 s and 43.3 CPU minutes (commit 66be7e1). The
+       1000-draw yield is ``make trim-yield``, which evaluates every draw in one ngspice
+       library loaded into one Python process.
    * - R14
      - Floating-point ties can flip with the candidates' order.
      - minor
@@ -154,9 +156,10 @@ change named in the Fix column, and covered by the test or run in the last.
        so vg follows VDD. A second path was found on the way: the off trim switches' gates
        at VDD coupled the supply into R0 (-38.6 dB at 10 kHz alone), so the switch gates
        now swing to a quiet rail that follows the core (Design failures, "Core supply
-       rejection").
-     - ``psrr`` at every corner and at the crossings (``make crossings``, where ss, 85 C and
-       1.08 V reads 44.0 dB, open in ``signoff/pending``); the stretch row ``psrr_1meg``;
+       rejection"). The sink's cascode is regulated, which holds its source still and
+       met the row at ss, 85 C and 1.08 V too.
+     - ``psrr`` at every corner and at the crossings (``make crossings``, 45.7 dB at ss,
+       85 C and 1.08 V); the stretch row ``psrr_1meg``;
        ``dc_solutions``; ``startup`` at slow_cold.
    * - D2
      - Core loop gain margin 3.9 to 4.2 dB at slow_cold; a step into vg rang at 0.77 MHz.
@@ -164,8 +167,8 @@ change named in the Fix column, and covered by the test or run in the last.
      - Miller capacitor and nulling resistor sized with the new second stage for both
        margins, a fast sink path, and an RC on va that matches R0's lag on vb.
      - ``pm_core`` prints ``gm_db`` at codes 0, 16 and 31; the rows ``gm_core`` and
-       ``gm_buffer`` (at least 10 dB, every corner); ``make crossings`` (9.2 dB at ff, -40 C
-       and 1.32 V, open in ``signoff/pending``).
+       ``gm_buffer`` (at least 10 dB, every corner); ``make crossings`` (10.8 dB at ff,
+       -40 C and 1.32 V, the thinnest crossing).
    * - D3
      - VREF overshot by 43% from the 10 us ramp at slow_cold and by 290 mV from a 1 us
        ramp.
@@ -174,8 +177,8 @@ change named in the Fix column, and covered by the test or run in the last.
        it pulls vg down slowly, senses Q1 rather than Q8, and releases with hysteresis.
      - The rows ``startup_overshoot``, ``startup_ramp_overshoot`` and
        ``startup_resistive_overshoot`` (at most 10%, every corner); ``make startup-mc`` and
-       ``make crossings`` (open at ff, -40 C and 1.32 V and for two samples at fast_hot,
-       ``signoff/pending``).
+       ``make crossings`` (open at ff, -40 C and 1.32 V, and for one sample each at tt and
+       fast_hot from the resistive state, ``signoff/pending``).
    * - D4
      - Operating points converged only through ngspice's transient fallback at slow_cold,
        up to 1.6 mV off the settled circuit.

@@ -335,9 +335,6 @@ crossing's decks, with one change each:
    and 34.7 us at ss, -40 C. A quarter of the rate with it: 2.7% from the ramp and 42.8 us
    at ss, -40 C.
 
-The pull-down's current comes from a PMOS whose gate is on VSS, so it is 2.8 times larger
-at ff, -40 C and 1.32 V than at ss, -40 C and 1.08 V (3.2 and 1.16 uA 2 us after the
-ramp), and any rate low enough for ff costs the slow corner half of its start-up margin.
 5. Attempt 4 over the sign-off rows, the crossings and 30 mismatch samples, with the third
    of the rate made from six 0.5u/8u devices in series (the kit's models are not stated
    beyond 8 um), on the previous amplifier. It rises once at ff, -40 C and 1.32 V (2.9%
@@ -348,9 +345,10 @@ ramp), and any rate low enough for ff costs the slow corner half of its start-up
    resistive state over the samples, and 1 ms ramps overshoot by 5 to 6% while VDD is still
    below 1 V.
 
-No rate of the pull-down keeps the slow corner's start-up within 50 us and the fast one's
-overshoot within 10%, because the injector's current grows 2.8 times from the slow corner to
-the fast one. The cell is unchanged. With the amplifier of commit a0b755b the crossing reads
+The pull-down's current comes from a PMOS whose gate is on VSS, so it is 2.8 times larger
+at ff, -40 C and 1.32 V than at ss, -40 C and 1.08 V (3.2 and 1.16 uA 2 us after the
+ramp). No rate of the pull-down keeps the slow corner's start-up within 50 us and the fast
+one's overshoot within 10%. The cell is unchanged. With the amplifier of commit a0b755b the crossing reads
 20.1% from the ramp and 29.1% from the resistive state (``make crossings``), and the miss is
 listed in ``signoff/pending``.
 

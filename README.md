@@ -34,63 +34,69 @@ in 32 binary steps.
 
 ## Results
 
-The figures below come from one whole sign-off run, `signoff run signoff/texora.toml` on
-commit eab4584 (2026-12-25). tx_core is simulated from its extracted layout (see Drawn
-core below) and the other blocks from their schematics. signoff labels this mix "on the
-schematic", because only tx_core has a layout. The corners are tt (1.2 V, 27 C), slow_cold
-(ss, 1.08 V, -40 C) and fast_hot (ff, 1.32 V, 85 C). Rows with mismatch run 30 samples with
-a fixed seed.
+The datasheet (`doc/datasheet.rst`) is the user guide to the macro, with its
+characteristics, plots, trim procedure and model. The figures below come from the CI run of
+commit 66be7e1 (2026-12-26, `.ci/run` on a clean clone). tx_core is simulated from its
+extracted layout (see Drawn core below) and the other blocks from their schematics.
+signoff labels this mix "on the schematic", because only tx_core has a layout. The corners
+are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C) and fast_hot (ff, 1.32 V, 85 C). Rows
+with mismatch run 30 samples with a fixed seed.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| VREF after trim, nominal part (`vref_typ`, `vref_corners`) | 596 to 604 mV at tt, 588.5 to 611.5 mV | 600.54 mV | 599.35 mV | 598.75 mV | met |
-| VREF after trim, 30 samples, 1.08/1.2/1.32 V, 27 C (`accuracy`) | 596 to 604 mV | 598.5 to 601.5 mV | 598.7 to 601.6 mV | 598.7 to 602.3 mV | met |
-| Trimmed TC, box, 30 samples (`tc`) | at most 100 ppm/C | 64.0 ppm/C | 55.5 ppm/C | 58.2 ppm/C | met |
-| Trim range margin, 30 samples (`trim_range`) | at least 1 LSB | 2.96 LSB | 1.98 LSB | 3.48 LSB | met |
-| PSRR, worst DC to 10 kHz (`psrr`) | at least 45 dB | 49.5 dB | 47.5 dB | 50.5 dB | met |
-| Noise at 10 kHz (`noise`) | at most 1 uV/rtHz | 0.865 | 0.792 | not bounded | met |
-| Supply current (`idd`) | at most 60 uA | 43.0 uA | not bounded | not bounded | met |
-| Start-up from a 10 us ramp (`startup`) | at most 50 us | 10.3 us | 17.2 us | 8.9 us | met |
-| Core loop phase margin, worst of codes 0, 16, 31 (`pm_core`) | at least 50 deg | 70.4 deg | 77.8 deg | 63.0 deg | met |
+| VREF after trim, nominal part (`vref_typ`, `vref_corners`) | 596 to 604 mV at tt, 588.5 to 611.5 mV | 600.74 mV | 600.02 mV | 598.49 mV | met |
+| VREF after trim, 30 samples, 1.08/1.2/1.32 V, 27 C (`accuracy`) | 596 to 604 mV | 598.3 to 601.6 mV | 598.6 to 601.4 mV | 598.7 to 602.2 mV | met |
+| Trimmed TC, box, 30 samples (`tc`) | at most 100 ppm/C | 57.8 ppm/C | 64.0 ppm/C | 57.9 ppm/C | met |
+| Trim range margin, 30 samples (`trim_range`) | at least 1 LSB | 3.39 LSB | 2.34 LSB | 3.98 LSB | met |
+| PSRR, worst DC to 10 kHz (`psrr`) | at least 45 dB | 50.1 dB | 47.3 dB | 51.3 dB | met |
+| Noise at 10 kHz (`noise`) | at most 1 uV/rtHz | 0.874 | 0.800 | not bounded | met |
+| Supply current (`idd`) | at most 60 uA | 43.1 uA | not bounded | not bounded | met |
+| Start-up from a 10 us ramp (`startup`) | at most 50 us | 12.8 us | 20.9 us | 8.5 us | met |
+| Core loop phase margin, worst of codes 0, 16, 31 (`pm_core`) | at least 50 deg | 75.7 deg | 90.0 deg | 66.0 deg | met |
 | Buffer phase margin, 10 pF (`pm_buffer`) | at least 50 deg | 95.7 deg | 97.5 deg | 94.8 deg | met |
-| Model against transistors (`model`) | at most 1.5 mV | not built | not built | not built | open |
+| Model against transistors, -40 to 85 C, code 16 (`model`) | at most 1.5 mV | 0.065 mV | 0.344 mV | 0.372 mV | met |
 
 The project's own rows in the same run:
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| Core loop gain margin, worst code (`gm_core`) | at least 10 dB | 14.2 dB | 12.0 dB | 11.9 dB | met |
+| Core loop gain margin, worst code (`gm_core`) | at least 10 dB | 16.0 dB | 12.1 dB | 12.1 dB | met |
 | Buffer gain margin (`gm_buffer`) | at least 10 dB | 13.9 dB | 14.2 dB | 13.0 dB | met |
-| VREF's peak above final, 10 us ramp (`startup_overshoot`) | at most 10% | 0.61% | 0.14% | 1.64% | met |
-| Start-up, ramps of 1 us, 10 us, 1 ms at codes 0, 16, 31 (`startup_ramp_settle`) | at most 50 us | 13.0 us | 19.1 us | 10.8 us | met |
-| Peak above final over those ramps (`startup_ramp_overshoot`) | at most 10% | 1.54% | 0.31% | 3.86% | met |
-| Start from the resistive state (`startup_resistive_settle`) | at most 50 us | 5.3 us | 7.3 us | 6.1 us | met |
-| Peak above final from the resistive state (`startup_resistive_overshoot`) | at most 10% | 0.61% | 0.17% | 1.96% | met |
+| VREF's peak above final, 10 us ramp (`startup_overshoot`) | at most 10% | 0.12% | 0.02% | 0.87% | met |
+| Start-up, ramps of 1 us, 10 us, 1 ms at codes 0, 16, 31 (`startup_ramp_settle`) | at most 50 us | 14.7 us | 22.9 us | 12.0 us | met |
+| Peak above final over those ramps (`startup_ramp_overshoot`) | at most 10% | 0.94% | 0.25% | 1.30% | met |
+| Start from the resistive state (`startup_resistive_settle`) | at most 50 us | 6.5 us | 8.8 us | 4.8 us | met |
+| Peak above final from the resistive state (`startup_resistive_overshoot`) | at most 10% | 0.19% | 0.04% | 0.84% | met |
 | Kicks of the start-up (`startup_kicks`, `startup_ramp_kicks`, `startup_resistive_kicks`) | exactly 1, at most 1 in range | 1 | 1 | 1 | met |
-| Injector current once settled (`startup_injector`) | at most 1.5 nA | 0.026 nA | 0.00006 nA | 0.93 nA | met |
+| Injector current once settled (`startup_injector`) | at most 1.5 nA | 0.026 nA | 0.00003 nA | 0.93 nA | met |
 | DC solutions of the core loop (`dc_solutions`) | exactly 1 | 1 | 1 | 1 | met |
-| VREF's excursion when the code is written from 16 to 15 and back (`code_change_excursion`) | at most 15 mV | 36.2 mV | 46.7 mV | 28.9 mV | missed |
+| R1A against R3 among the model's parameters (`model_r1_ratio`) | 1.7228 to 1.7402 | 1.7314 | 1.7316 | 1.7312 | met |
+| VREF's excursion when the code is written from 16 to 15 and back (`code_change_excursion`) | at most 15 mV | 33.1 mV | 50.1 mV | 24.2 mV | missed |
 
-The `state_*` rows hold the core's state (the drop across R0, 42.0 to 66.4 mV, and VREF) in
+The `state_*` rows hold the core's state (the drop across R0, 42.2 to 66.4 mV, and VREF) in
 every small-signal and transient bench, and all pass. signoff printed no note of ngspice's
-transient fallback. The stretch rows are printed and gate nothing. The trimmed TC misses its
-50 ppm/C stretch (55.5 to 64.0 ppm/C at the worst sample), and PSRR at 1 MHz reads 15.7,
-13.5 and 17.8 dB against its 30 dB stretch.
+transient fallback. The five planted faults are caught: the start-up slip, the two forced
+resistive states, the model slip (R1A and R1B one unit short, caught by `model_r1_ratio`)
+and, in `signoff/tx_core.toml`, the layout slip. The stretch rows are printed and gate
+nothing. The trimmed TC misses its 50 ppm/C stretch (57.8 to 64.0 ppm/C at the worst
+sample), and PSRR at 1 MHz reads 15.7, 12.2 and 18.3 dB against its 30 dB stretch.
 
-The thinnest binding figure is the trim range at slow_cold (1.98 LSB against 1). The
+The thinnest binding figure is the trim range at slow_cold (2.34 LSB against 1). The
 code-change excursion is missed after three recorded attempts, so the code must be written
-before VREF is used (see Trimming a part).
+before VREF is used (see the datasheet, Trimming a part).
 
 Outside CI, the start-up over 30 mismatch samples and each block's benches at the crossings
-of the ranges are recorded in Block benches. Three figures miss there, from the schematic:
-PSRR at ss, 85 C and 1.08 V (44.0 dB), the core loop's gain margin at ff, -40 C and 1.32 V
-(9.2 dB), and the start-up's overshoot at ff, -40 C and 1.32 V (24% from the 10 us ramp,
-31% from the resistive state). They are listed in `signoff/pending`.
+of the ranges are recorded in Block benches. One figure misses there, from the schematic:
+the start-up's overshoot at ff, -40 C and 1.32 V (20.1% from the 10 us ramp, 29.1% from the
+resistive state), and over the samples two starts from the resistive state overshoot by
+11.4% (tt) and 12.6% (fast_hot). They are listed in `signoff/pending`. The trim yield on the
+model (`make trim-yield`, commit c4da4c7) is 996 of 1000 parts, and every part lost fails on
+the trim range margin.
 
-Open rows and parts not built yet are listed in `signoff/pending`, which CI prints. The
-design's failures and what was done about them are in Design failures (`doc/`), the plan's
-review with the test that covers each finding is in Design review, and the block benches'
-results are in Block benches.
+Open rows are listed in `signoff/pending`, which CI prints. The design's failures and what
+was done about them are in Design failures (`doc/`), the plan's review with the test that
+covers each finding is in Design review, and the block benches' results are in Block
+benches.
 
 ## Using it
 
@@ -119,11 +125,18 @@ netlist that every row simulates for tx_core is built from its extraction in
 `build/netlists/` (see Drawn core below).
 
 `.ci/run` installs what it needs, runs `make test`, prints the pending list and fails on
-anything but `SIGNOFF PASS` or `SIGNOFF OPEN`. The whole sign-off run of
-`signoff/texora.toml` on this machine (8 cores, commit eab4584) took 6 min 38 s of wall time
-and 43.6 min of CPU time (43 min 0 s user and 39 s system), within the budget of 60 CPU
-minutes. The run of `signoff/tx_core.toml` (DRC, LVS, extraction and its row) took 16 s of
-wall time and 50 s of CPU time.
+anything but `SIGNOFF PASS` or `SIGNOFF OPEN`. On this machine, `.ci/run` on a clean clone
+of commit 66be7e1, held to two cores (`taskset -c 0,1`), took 22 min 15 s of wall time and
+43.3 min of CPU time (42 min 28 s user and 49 s system), within the budget of 60 CPU
+minutes. Of that, the sign-off run of `signoff/texora.toml` took about 21 min 35 s (its
+rows 20 min 1 s, its faults 1 min 33 s), and the run of `signoff/tx_core.toml` (DRC, LVS,
+extraction, its rows and its fault) under a minute.
+
+`make model` compiles the Verilog-A model into `build/model/`, and `make model-cards` writes
+its parameter cards at each corner into `model/` from the model bench's block benches.
+`make trim-yield` runs the tester procedure on the model over 1000 parts (about 4 minutes
+on 6 cores) and writes its summary to `build/trim_yield/summary.txt`. `make plots` runs the
+nominal part's benches and draws the datasheet's plots into `doc/` (it needs matplotlib).
 
 The block benches of the design review run with `make blocks` (or `make code-sweep`,
 `make ota-offset`, `make buf-ol`, `make mirror-ratio`, `make loop-dc`, `make loop-dc-core`,
@@ -169,8 +182,8 @@ into the schematic. The picture `doc/tx_core.png` is generated by `make picture`
 | trim | the segments after the short units, each bit's pass switch over its bypass switch in one n-well tied to the top of its segment |
 | XMNA, XMNB | two units each, stacked A B B A |
 
-tx_core is 274.9 um by 118.7 um, 32,644 um2 (`signoff run signoff/tx_core.toml`, commit
-eab4584). Its configuration `signoff/tx_core.toml` checks DRC (no violation), LVS (185
+tx_core is 274.9 um by 118.7 um, 32,644 um2 (`signoff run signoff/tx_core.toml` in the CI
+run of commit 66be7e1). Its configuration `signoff/tx_core.toml` checks DRC (no violation), LVS (185
 devices and 19 ports match) and the extraction (1714 fF of wiring), and holds three rows on
 the extracted core with the other blocks as schematics: the drop across R0 at code 16 (42.1
 to 66.4 mV), VBG (595.3 to 599.6 mV) and the trim reach (64.7 to 101.7 mV), at every corner. The extraction that Magic writes drops `selft=0` from every npn13G2,
@@ -190,19 +203,9 @@ code = trim_code(0.5955)   # the reading in volts
 ```
 
 It raises `TrimError` for a reading that is missing, not a number or outside 0.3 to 0.9 V,
-and `TrimRangeError`, naming code 0 or 31, for a part that no code brings to 600 mV.
-
-Write the code before VREF is used. When the code is written from 16 to 15 (all five bits
-toggle), VREF leaves its settled value by up to 46.7 mV and is back within 1 mV after 6.5 us
-and within 0.1 mV after 15.3 us, at the worst corner (slow_cold, `code_change`, nominal part,
-same sign-off run as the Results). Allow 20 us after a code write before a circuit that
-uses VREF is enabled.
-
-| Corner | Excursion | Within 1 mV | Within 0.1 mV |
-|---|---|---|---|
-| tt | 36.2 mV | 6.1 us | 13.8 us |
-| slow_cold | 46.7 mV | 6.5 us | 15.3 us |
-| fast_hot | 28.9 mV | 5.3 us | 11.9 us |
+and `TrimRangeError`, naming code 0 or 31, for a part that no code brings to 600 mV. Write
+the code before VREF is used, and allow 20 us after a write before a circuit that uses VREF
+is enabled. The datasheet gives the excursion and settling figures behind that rule.
 
 ## Layout of the project
 
