@@ -23,6 +23,11 @@ def supply_label(volts):
     return f"vdd{round(volts * 100)}"
 
 
+def bench_current(celsius):
+    """The diodes' bench current, PTAT."""
+    return BENCH_CURRENT * (celsius + 273.15) / T0
+
+
 def thermal_voltage(celsius):
     return BOLTZMANN_OVER_Q * (celsius + 273.15)
 

@@ -86,7 +86,7 @@ def code_sources(code, supply):
 def core_analysis(celsius, vdd):
     """Resistors, R0 at three codes and both diodes at one temperature."""
     name = model.label(celsius)
-    current = model.BENCH_CURRENT * (celsius + 273.15) / model.T0
+    current = model.bench_current(celsius)
     lines = [f"""* {celsius} C
 option temp={celsius}
 alter Voff dc=0
@@ -215,7 +215,7 @@ def run_loop(workdir, core, vdd):
     for key, celsius, supply in conditions:
         name = model.label(celsius)
         va = core[f"q1_vbe_{name}_mv"] / 1000
-        current = va / (core[f"r1a_{name}_kohm"] * 1e3) + model.BENCH_CURRENT * (celsius + 273.15) / model.T0
+        current = va / (core[f"r1a_{name}_kohm"] * 1e3) + model.bench_current(celsius)
         sections.append(loop_analysis(key, celsius, supply, va, 0.6, current))
         wanted += [f"vg_{key}", f"leg_{key}", f"m2_{key}", f"m3_{key}", f"vbuf_{key}_mv", f"vos_{key}_mv"]
     deck = LOOP.format(servo=SERVO, title="mirror, amplifier and buffer at the core's levels", header=os.environ["SIGNOFF_HEADER"],
@@ -274,15 +274,7 @@ def run_model(workdir, params, vdd):
 
 def run_transistors(workdir):
     """VREF of the macro at code 16 over temperature, as the trimmed sweep runs it."""
-    wanted = ["vout_mv", "vr0_mv"] + [f"{name}_t{k}" for k in range(len(tester.SWEEP_TEMPS)) for name in ("vout", "vr0")]
-
-    def check(figures):
-        curve = [figures[f"vout_t{k}"] for k in range(len(tester.SWEEP_TEMPS))]
-        drops = [figures[f"vr0_t{k}"] for k in range(len(tester.SWEEP_TEMPS))]
-        tester.check_sweep(figures["vout_mv"], curve, drops)
-
-    figures = tester.settled("macro", workdir, 27, f"macro over temperature at code {SWEEP_CODE}", SWEEP_CODE,
-                             tester.SWEEP, ".temp 27", wanted, check)
+    figures = tester.settled_sweep("macro", workdir, f"macro over temperature at code {SWEEP_CODE}", SWEEP_CODE)
     return {t: figures[f"vout_t{k}"] for k, t in enumerate(tester.SWEEP_TEMPS)}
 
 

@@ -183,16 +183,21 @@ def check_sweep(v27, curve, drops):
         raise spice.SimulationError(f"the sweep jumps by {max(kinks):.3f} mV near {SWEEP_TEMPS[worst]} C")
 
 
-def run_trim_tc(workdir):
-    code = tester_trim(workdir)
-    wanted = ["vout_mv", "vr0_mv"] + [f"{name}_t{k}" for k in range(len(SWEEP_TEMPS)) for name in ("vout", "vr0")]
+def settled_sweep(name, workdir, title, code):
+    """The temperature sweep at a code, from a settled point at 27 C, held to the settled core."""
+    wanted = ["vout_mv", "vr0_mv"] + [f"{kind}_t{k}" for k in range(len(SWEEP_TEMPS)) for kind in ("vout", "vr0")]
 
     def check(figures):
         curve = [figures[f"vout_t{k}"] for k in range(len(SWEEP_TEMPS))]
         drops = [figures[f"vr0_t{k}"] for k in range(len(SWEEP_TEMPS))]
         check_sweep(figures["vout_mv"], curve, drops)
 
-    figures = settled("sweep", workdir, 27, f"trimmed sweep at code {code}", code, SWEEP, ".temp 27", wanted, check)
+    return settled(name, workdir, 27, title, code, SWEEP, ".temp 27", wanted, check)
+
+
+def run_trim_tc(workdir):
+    code = tester_trim(workdir)
+    figures = settled_sweep("sweep", workdir, f"trimmed sweep at code {code}", code)
     v27 = figures["vout_mv"]
     values = [figures[f"vout_t{k}"] for k in range(len(SWEEP_TEMPS))] + [v27]
     print(f"points = {len(SWEEP_TEMPS)}")
