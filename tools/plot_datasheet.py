@@ -206,27 +206,17 @@ def plot_vref_temperature(plt, data, path):
     save(plt, fig, path)
 
 
-def plot_psrr(plt, data, path):
+def plot_spectrum(plt, data, path, ylabel, title, log_y=False, mark_hz=None):
+    """One curve a corner against frequency, 1 Hz to 10 MHz."""
     fig, ax = plt.subplots(figsize=SIZE_IN)
-    for corner, (freq, rej, (supply, temp)) in data.items():
-        ax.semilogx(freq, rej, color=COLOURS[corner], label=f"{corner}, {supply:g} V, {temp:g} °C")
+    draw = ax.loglog if log_y else ax.semilogx
+    for corner, (freq, values, (supply, temp)) in data.items():
+        draw(freq, values, color=COLOURS[corner], label=f"{corner}, {supply:g} V, {temp:g} °C")
+    if mark_hz is not None:
+        ax.axvline(mark_hz, color="grey", linewidth=0.8, linestyle=":")
     ax.set_xlabel("Frequency (Hz)")
-    ax.set_ylabel("PSRR at VREF (dB)")
-    ax.set_title("Supply rejection at VREF, 10 pF load, code 16")
-    ax.set_xlim(1, 1e7)
-    ax.grid(True, which="both", linewidth=0.4)
-    ax.legend(fontsize=8)
-    save(plt, fig, path)
-
-
-def plot_noise(plt, data, path):
-    fig, ax = plt.subplots(figsize=SIZE_IN)
-    for corner, (freq, density, (supply, temp)) in data.items():
-        ax.loglog(freq, density, color=COLOURS[corner], label=f"{corner}, {supply:g} V, {temp:g} °C")
-    ax.axvline(1e4, color="grey", linewidth=0.8, linestyle=":")
-    ax.set_xlabel("Frequency (Hz)")
-    ax.set_ylabel("Output noise (uV/rtHz)")
-    ax.set_title("Noise density at VREF, 10 pF load, code 16")
+    ax.set_ylabel(ylabel)
+    ax.set_title(title)
     ax.set_xlim(1, 1e7)
     ax.grid(True, which="both", linewidth=0.4)
     ax.legend(fontsize=8)
@@ -303,8 +293,9 @@ def main(argv):
             print(f"noise {corner}: {len(freq)} points, {density[0]:.2f} uV/rtHz at 1 Hz", flush=True)
         doc.mkdir(parents=True, exist_ok=True)
         plot_vref_temperature(plt, trim_tc, doc / "vref_temperature.png")
-        plot_psrr(plt, psrr, doc / "psrr.png")
-        plot_noise(plt, noise, doc / "noise.png")
+        plot_spectrum(plt, psrr, doc / "psrr.png", "PSRR at VREF (dB)", "Supply rejection at VREF, 10 pF load, code 16")
+        plot_spectrum(plt, noise, doc / "noise.png", "Output noise (uV/rtHz)", "Noise density at VREF, 10 pF load, code 16",
+                      log_y=True, mark_hz=1e4)
         plot_startup(plt, startup, doc / "startup.png")
         plot_trim_code(plt, code_sweep, doc / "trim_code.png")
     except PlotError as error:
