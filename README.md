@@ -86,11 +86,12 @@ code-change excursion is missed after three recorded attempts, so the code must 
 before VREF is used (see the datasheet, Trimming a part).
 
 Outside CI, the start-up over 30 mismatch samples and each block's benches at the crossings
-of the ranges are recorded in Block benches. One figure misses there, from the schematic:
+of the ranges are recorded in Block benches (`make startup-mc` and `make crossings` on the
+circuit of commit 66be7e1). One figure misses there, from the schematic:
 the start-up's overshoot at ff, -40 C and 1.32 V (20.1% from the 10 us ramp, 29.1% from the
 resistive state), and over the samples two starts from the resistive state overshoot by
 11.4% (tt) and 12.6% (fast_hot). They are listed in `signoff/pending`. The trim yield on the
-model (`make trim-yield`, commit c4da4c7) is 996 of 1000 parts, and every part lost fails on
+model (`make trim-yield` on commit c4da4c7, model) is 996 of 1000 parts, and every part lost fails on
 the trim range margin.
 
 Open rows are listed in `signoff/pending`, which CI prints. The design's failures and what
