@@ -6,7 +6,8 @@ CONFIG := signoff/texora.toml
 CORE_CONFIG := signoff/tx_core.toml
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 BLOCKS := build/blocks
-CORNERS := tt slow_cold fast_hot
+CORNERS := tt slow_cold fast_hot slow_hot fast_cold
+MODEL_CORNERS := tt slow_cold fast_hot
 
 export PDK_ROOT ?= /opt/pdk
 
@@ -29,7 +30,7 @@ build/model/texora.osdi: model/texora.va
 
 # the model's parameter cards at each corner, from the block benches of the nominal part
 model-cards: cells layout
-	for corner in $(CORNERS); do \
+	for corner in $(MODEL_CORNERS); do \
 	  $(SIGNOFF) sim $(CONFIG) model_parameters --corner $$corner --samples 0 --out build/model/$$corner || exit 1; \
 	  cp build/model/$$corner/spec/model_parameters/$$corner/texora_model.lib model/texora_$$corner.lib || exit 1; \
 	done
@@ -131,7 +132,7 @@ TRIM_YIELD := build/trim_yield
 trim-yield: cells layout
 	mkdir -p $(TRIM_YIELD)
 	set --; \
-	for corner in $(CORNERS); do \
+	for corner in $(MODEL_CORNERS); do \
 	  echo "trim-yield: model benches at $$corner, log in $(TRIM_YIELD)/$$corner.log"; \
 	  { $(SIGNOFF) sim $(CONFIG) model_parameters --corner $$corner --samples 0 -j 2 --out $(TRIM_YIELD)/$${corner}_nominal && \
 	    $(SIGNOFF) sim $(CONFIG) model_parameters --corner $$corner --samples 30 -j 2 --out $(TRIM_YIELD)/$${corner}_samples; \
