@@ -3,11 +3,13 @@
 
 .subckt tx_core VDD VSS va vb vq8 vbg nd1 nd2 ntail tg4 tg3 tg2 tg1 tg0 tgb4 tgb3 tgb2 tgb1 tgb0
 
-* Q1, two npn units as diodes; 1:8 against Q8
+* Q1, 4 npn units as diodes; 1:8 against Q8
 XQ1_0 va va VSS VSS npn13G2 Nx=1 selft=0    ; Q1 unit; selft=0 so the npn starts at zero current
 XQ1_1 va va VSS VSS npn13G2 Nx=1 selft=0    ; Q1 unit; selft=0 so the npn starts at zero current
+XQ1_2 va va VSS VSS npn13G2 Nx=1 selft=0    ; Q1 unit; selft=0 so the npn starts at zero current
+XQ1_3 va va VSS VSS npn13G2 Nx=1 selft=0    ; Q1 unit; selft=0 so the npn starts at zero current
 
-* Q8, sixteen npn units as diodes
+* Q8, 32 npn units as diodes
 XQ8_0 vq8 vq8 VSS VSS npn13G2 Nx=1 selft=0    ; Q8 unit; 8 times Q1 gives dVBE = VT ln 8, 54 mV at 27 C
 XQ8_1 vq8 vq8 VSS VSS npn13G2 Nx=1 selft=0    ; Q8 unit; 8 times Q1 gives dVBE = VT ln 8, 54 mV at 27 C
 XQ8_2 vq8 vq8 VSS VSS npn13G2 Nx=1 selft=0    ; Q8 unit; 8 times Q1 gives dVBE = VT ln 8, 54 mV at 27 C
@@ -24,6 +26,22 @@ XQ8_12 vq8 vq8 VSS VSS npn13G2 Nx=1 selft=0    ; Q8 unit; 8 times Q1 gives dVBE 
 XQ8_13 vq8 vq8 VSS VSS npn13G2 Nx=1 selft=0    ; Q8 unit; 8 times Q1 gives dVBE = VT ln 8, 54 mV at 27 C
 XQ8_14 vq8 vq8 VSS VSS npn13G2 Nx=1 selft=0    ; Q8 unit; 8 times Q1 gives dVBE = VT ln 8, 54 mV at 27 C
 XQ8_15 vq8 vq8 VSS VSS npn13G2 Nx=1 selft=0    ; Q8 unit; 8 times Q1 gives dVBE = VT ln 8, 54 mV at 27 C
+XQ8_16 vq8 vq8 VSS VSS npn13G2 Nx=1 selft=0    ; Q8 unit; 8 times Q1 gives dVBE = VT ln 8, 54 mV at 27 C
+XQ8_17 vq8 vq8 VSS VSS npn13G2 Nx=1 selft=0    ; Q8 unit; 8 times Q1 gives dVBE = VT ln 8, 54 mV at 27 C
+XQ8_18 vq8 vq8 VSS VSS npn13G2 Nx=1 selft=0    ; Q8 unit; 8 times Q1 gives dVBE = VT ln 8, 54 mV at 27 C
+XQ8_19 vq8 vq8 VSS VSS npn13G2 Nx=1 selft=0    ; Q8 unit; 8 times Q1 gives dVBE = VT ln 8, 54 mV at 27 C
+XQ8_20 vq8 vq8 VSS VSS npn13G2 Nx=1 selft=0    ; Q8 unit; 8 times Q1 gives dVBE = VT ln 8, 54 mV at 27 C
+XQ8_21 vq8 vq8 VSS VSS npn13G2 Nx=1 selft=0    ; Q8 unit; 8 times Q1 gives dVBE = VT ln 8, 54 mV at 27 C
+XQ8_22 vq8 vq8 VSS VSS npn13G2 Nx=1 selft=0    ; Q8 unit; 8 times Q1 gives dVBE = VT ln 8, 54 mV at 27 C
+XQ8_23 vq8 vq8 VSS VSS npn13G2 Nx=1 selft=0    ; Q8 unit; 8 times Q1 gives dVBE = VT ln 8, 54 mV at 27 C
+XQ8_24 vq8 vq8 VSS VSS npn13G2 Nx=1 selft=0    ; Q8 unit; 8 times Q1 gives dVBE = VT ln 8, 54 mV at 27 C
+XQ8_25 vq8 vq8 VSS VSS npn13G2 Nx=1 selft=0    ; Q8 unit; 8 times Q1 gives dVBE = VT ln 8, 54 mV at 27 C
+XQ8_26 vq8 vq8 VSS VSS npn13G2 Nx=1 selft=0    ; Q8 unit; 8 times Q1 gives dVBE = VT ln 8, 54 mV at 27 C
+XQ8_27 vq8 vq8 VSS VSS npn13G2 Nx=1 selft=0    ; Q8 unit; 8 times Q1 gives dVBE = VT ln 8, 54 mV at 27 C
+XQ8_28 vq8 vq8 VSS VSS npn13G2 Nx=1 selft=0    ; Q8 unit; 8 times Q1 gives dVBE = VT ln 8, 54 mV at 27 C
+XQ8_29 vq8 vq8 VSS VSS npn13G2 Nx=1 selft=0    ; Q8 unit; 8 times Q1 gives dVBE = VT ln 8, 54 mV at 27 C
+XQ8_30 vq8 vq8 VSS VSS npn13G2 Nx=1 selft=0    ; Q8 unit; 8 times Q1 gives dVBE = VT ln 8, 54 mV at 27 C
+XQ8_31 vq8 vq8 VSS VSS npn13G2 Nx=1 selft=0    ; Q8 unit; 8 times Q1 gives dVBE = VT ln 8, 54 mV at 27 C
 
 * R1A and R1B, CTAT current VBE/R1
 XR1AK_0 va 1ak_1 VSS rppd w=1u l=40u b=0    ; R1A unit, 10.3 kohm, long for matching
@@ -60,16 +78,10 @@ XR1AK_30 1ak_30 1ak_31 VSS rppd w=1u l=40u b=0    ; R1A unit, 10.3 kohm, long fo
 XR1AK_31 1ak_31 1ak_32 VSS rppd w=1u l=40u b=0    ; R1A unit, 10.3 kohm, long for matching
 XR1AK_32 1ak_32 1ak_33 VSS rppd w=1u l=40u b=0    ; R1A unit, 10.3 kohm, long for matching
 XR1AK_33 1ak_33 1ak_34 VSS rppd w=1u l=40u b=0    ; R1A unit, 10.3 kohm, long for matching
-XR1AK_34 1ak_34 r1a_m VSS rppd w=1u l=40u b=0    ; R1A unit, 10.3 kohm, long for matching
-XR1AU_0 r1a_m 1au_1 VSS rppd w=1u l=2u b=0    ; R1A fine part, sets the CTAT share
-XR1AU_1 1au_1 1au_2 VSS rppd w=1u l=2u b=0    ; R1A fine part, sets the CTAT share
-XR1AU_2 1au_2 1au_3 VSS rppd w=1u l=2u b=0    ; R1A fine part, sets the CTAT share
-XR1AU_3 1au_3 1au_4 VSS rppd w=1u l=2u b=0    ; R1A fine part, sets the CTAT share
-XR1AU_4 1au_4 1au_5 VSS rppd w=1u l=2u b=0    ; R1A fine part, sets the CTAT share
-XR1AU_5 1au_5 1au_6 VSS rppd w=1u l=2u b=0    ; R1A fine part, sets the CTAT share
-XR1AU_6 1au_6 1au_7 VSS rppd w=1u l=2u b=0    ; R1A fine part, sets the CTAT share
-XR1AU_7 1au_7 1au_8 VSS rppd w=1u l=2u b=0    ; R1A fine part, sets the CTAT share
-XR1AU_8 1au_8 VSS VSS rppd w=1u l=2u b=0    ; R1A fine part, sets the CTAT share
+XR1AK_34 1ak_34 1ak_35 VSS rppd w=1u l=40u b=0    ; R1A unit, 10.3 kohm, long for matching
+XR1AK_35 1ak_35 1ak_36 VSS rppd w=1u l=40u b=0    ; R1A unit, 10.3 kohm, long for matching
+XR1AK_36 1ak_36 r1a_m VSS rppd w=1u l=40u b=0    ; R1A unit, 10.3 kohm, long for matching
+XR1AU_0 r1a_m VSS VSS rppd w=1u l=2u b=0    ; R1A fine part, sets the CTAT share
 XR1BK_0 vb 1bk_1 VSS rppd w=1u l=40u b=0    ; R1B unit, as R1A
 XR1BK_1 1bk_1 1bk_2 VSS rppd w=1u l=40u b=0    ; R1B unit, as R1A
 XR1BK_2 1bk_2 1bk_3 VSS rppd w=1u l=40u b=0    ; R1B unit, as R1A
@@ -104,16 +116,10 @@ XR1BK_30 1bk_30 1bk_31 VSS rppd w=1u l=40u b=0    ; R1B unit, as R1A
 XR1BK_31 1bk_31 1bk_32 VSS rppd w=1u l=40u b=0    ; R1B unit, as R1A
 XR1BK_32 1bk_32 1bk_33 VSS rppd w=1u l=40u b=0    ; R1B unit, as R1A
 XR1BK_33 1bk_33 1bk_34 VSS rppd w=1u l=40u b=0    ; R1B unit, as R1A
-XR1BK_34 1bk_34 r1b_m VSS rppd w=1u l=40u b=0    ; R1B unit, as R1A
-XR1BU_0 r1b_m 1bu_1 VSS rppd w=1u l=2u b=0    ; R1B fine part, as R1A
-XR1BU_1 1bu_1 1bu_2 VSS rppd w=1u l=2u b=0    ; R1B fine part, as R1A
-XR1BU_2 1bu_2 1bu_3 VSS rppd w=1u l=2u b=0    ; R1B fine part, as R1A
-XR1BU_3 1bu_3 1bu_4 VSS rppd w=1u l=2u b=0    ; R1B fine part, as R1A
-XR1BU_4 1bu_4 1bu_5 VSS rppd w=1u l=2u b=0    ; R1B fine part, as R1A
-XR1BU_5 1bu_5 1bu_6 VSS rppd w=1u l=2u b=0    ; R1B fine part, as R1A
-XR1BU_6 1bu_6 1bu_7 VSS rppd w=1u l=2u b=0    ; R1B fine part, as R1A
-XR1BU_7 1bu_7 1bu_8 VSS rppd w=1u l=2u b=0    ; R1B fine part, as R1A
-XR1BU_8 1bu_8 VSS VSS rppd w=1u l=2u b=0    ; R1B fine part, as R1A
+XR1BK_34 1bk_34 1bk_35 VSS rppd w=1u l=40u b=0    ; R1B unit, as R1A
+XR1BK_35 1bk_35 1bk_36 VSS rppd w=1u l=40u b=0    ; R1B unit, as R1A
+XR1BK_36 1bk_36 r1b_m VSS rppd w=1u l=40u b=0    ; R1B unit, as R1A
+XR1BU_0 r1b_m VSS VSS rppd w=1u l=2u b=0    ; R1B fine part, as R1A
 
 * R3, output resistor for VBG
 XR3K_0 vbg 3k_1 VSS rppd w=1u l=40u b=0    ; R3 unit, sets VBG from the mirrored current
@@ -135,16 +141,14 @@ XR3K_15 3k_15 3k_16 VSS rppd w=1u l=40u b=0    ; R3 unit, sets VBG from the mirr
 XR3K_16 3k_16 3k_17 VSS rppd w=1u l=40u b=0    ; R3 unit, sets VBG from the mirrored current
 XR3K_17 3k_17 3k_18 VSS rppd w=1u l=40u b=0    ; R3 unit, sets VBG from the mirrored current
 XR3K_18 3k_18 3k_19 VSS rppd w=1u l=40u b=0    ; R3 unit, sets VBG from the mirrored current
-XR3K_19 3k_19 r3_m VSS rppd w=1u l=40u b=0    ; R3 unit, sets VBG from the mirrored current
+XR3K_19 3k_19 3k_20 VSS rppd w=1u l=40u b=0    ; R3 unit, sets VBG from the mirrored current
+XR3K_20 3k_20 r3_m VSS rppd w=1u l=40u b=0    ; R3 unit, sets VBG from the mirrored current
 XR3U_0 r3_m 3u_1 VSS rppd w=1u l=2u b=0    ; R3 fine part
 XR3U_1 3u_1 3u_2 VSS rppd w=1u l=2u b=0    ; R3 fine part
 XR3U_2 3u_2 3u_3 VSS rppd w=1u l=2u b=0    ; R3 fine part
 XR3U_3 3u_3 3u_4 VSS rppd w=1u l=2u b=0    ; R3 fine part
 XR3U_4 3u_4 3u_5 VSS rppd w=1u l=2u b=0    ; R3 fine part
-XR3U_5 3u_5 3u_6 VSS rppd w=1u l=2u b=0    ; R3 fine part
-XR3U_6 3u_6 3u_7 VSS rppd w=1u l=2u b=0    ; R3 fine part
-XR3U_7 3u_7 3u_8 VSS rppd w=1u l=2u b=0    ; R3 fine part
-XR3U_8 3u_8 VSS VSS rppd w=1u l=2u b=0    ; R3 fine part
+XR3U_5 3u_5 VSS VSS rppd w=1u l=2u b=0    ; R3 fine part
 
 * R0 fixed part
 XR0K_0 vb 0k_1 VSS rppd w=1u l=40u b=0    ; R0 fixed unit, as R1's

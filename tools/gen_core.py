@@ -27,10 +27,10 @@ def main():
         "",
         ".subckt tx_core VDD VSS va vb vq8 vbg nd1 nd2 ntail tg4 tg3 tg2 tg1 tg0 tgb4 tgb3 tgb2 tgb1 tgb0",
         "",
-        "* Q1, two npn units as diodes; 1:8 against Q8",
+        f"* Q1, {Q1_UNITS} npn units as diodes; 1:8 against Q8",
     ]
     lines += [f"XQ1_{k} va va VSS VSS npn13G2 Nx=1 selft=0    ; Q1 unit; selft=0 so the npn starts at zero current" for k in range(Q1_UNITS)]
-    lines += ["", "* Q8, sixteen npn units as diodes"]
+    lines += ["", f"* Q8, {Q8_UNITS} npn units as diodes"]
     lines += [f"XQ8_{k} vq8 vq8 VSS VSS npn13G2 Nx=1 selft=0    ; Q8 unit; 8 times Q1 gives dVBE = VT ln 8, 54 mV at 27 C" for k in range(Q8_UNITS)]
     lines += ["", "* R1A and R1B, CTAT current VBE/R1"]
     lines += chain("1AK", "va", "r1a_m", R1_UNITS[0], RK, "R1A unit, 10.3 kohm, long for matching")
