@@ -30,7 +30,8 @@ WIRE = 0.40          # routing width on Metal2 to Metal5
 PITCH = 0.80         # routing pitch on Metal2 to Metal5
 UNIT_PITCH = 2.0     # resistor units side by side
 NPN_PITCH = (7.5, 8.0)
-NPN_TOP = 4 * 8.0 + 3.78 + 1.2  # top of the npn array's tie ring over its first row
+NPN_GRID = (8, 8)    # rows and columns, the ring of dummies included
+NPN_TOP = (NPN_GRID[0] - 1) * NPN_PITCH[1] + 3.78 + 1.2  # top of the npn array's tie ring over its first row
 SWITCH_ROW = 18.0     # upper row of trim switches
 PAIR_PITCH = 7.0
 SWITCH_PITCH = 42.0  # bit columns, whose wells sit on different nets
@@ -114,10 +115,11 @@ class Drawing:
 
 def npn_array(drawing, x0, y0):
     """Q1 at the centre of Q8, with a ring of dummies; emitters on Metal3 rows to VSS."""
-    rows, columns = 5, 8
+    rows, columns = NPN_GRID
     role = {(row, column): "dummy" for row in range(rows) for column in range(columns)}
     inner = [(row, column) for row in range(1, rows - 1) for column in range(1, columns - 1)]
-    centre = [(2, 3), (2, 4)]
+    middle_rows = [rows // 2 - 1, rows // 2]
+    centre = [(row, column) for row in middle_rows for column in (columns // 2 - 1, columns // 2)]
     assert len(inner) == Q1_UNITS + Q8_UNITS and len(centre) == Q1_UNITS
     for place in inner:
         role[place] = "va" if place in centre else "vq8"
@@ -159,14 +161,15 @@ def npn_array(drawing, x0, y0):
     for row in range(1, rows - 1):
         y = y0 + row * pitch_y + 2.1
         drawing.wire("Metal2", x0 + pitch_x, y, spine_q8, y)
-    drawing.wire("Metal2", spine_q8, y0 + pitch_y + 2.1, spine_q8, y0 + 3 * pitch_y + 2.1)
-    drawing.pin("vq8", spine_q8, y0 + 3 * pitch_y + 2.1, "Metal2")
+    drawing.wire("Metal2", spine_q8, y0 + pitch_y + 2.1, spine_q8, y0 + (rows - 2) * pitch_y + 2.1)
+    drawing.pin("vq8", spine_q8, y0 + (rows - 2) * pitch_y + 2.1, "Metal2")
 
-    # Q1 out to the left on Metal2
-    y = y0 + 2 * pitch_y - 2.1
+    # Q1 rows out to the left on Metal2, joined in the band
     x_va = spine - PITCH
-    drawing.wire("Metal2", x_va, y, x0 + 4 * pitch_x, y)
-    drawing.pin("va", x_va, y, "Metal2")
+    for row in middle_rows:
+        y = y0 + row * pitch_y - 2.1
+        drawing.wire("Metal2", x_va, y, x0 + (columns // 2) * pitch_x, y)
+        drawing.pin("va", x_va, y, "Metal2")
     return db.DBox(x_va - 1, ring.bottom, spine_q8 + 1, ring.top)
 
 
