@@ -13,9 +13,17 @@ def reading_for(code, law=DESIGN):
     return law.ctat + (trim.TARGET - law.ctat) * (law.r16 + 16 - code) / law.r16
 
 
-@pytest.mark.parametrize("code", range(32))
+@pytest.mark.parametrize("code", range(1, 31))
 def test_known_answer_sweep(code):
     assert trim.trim_code(reading_for(code)) == code
+
+
+@pytest.mark.parametrize("code, end", [(0, 0), (31, 31), (0.5, 0), (30.5, 31)])
+def test_guard_band_at_each_end_rejects(code, end):
+    with pytest.raises(TrimRangeError) as caught:
+        trim.trim_code(reading_for(code))
+    assert caught.value.end == end
+    assert f"code {end}" in str(caught.value)
 
 
 def test_known_answer_between_codes_picks_nearer_prediction():
@@ -72,6 +80,13 @@ def test_margin_of_exactly_one(exact):
 @pytest.mark.parametrize("exact", [1.0 - 1e-4, 30.0 + 1e-4])
 def test_margin_just_under_one(exact):
     assert trim.margin(reading_for(exact)) < 1.0
+    with pytest.raises(TrimRangeError):
+        trim.trim_code(reading_for(exact))
+
+
+@pytest.mark.parametrize("exact, code", [(1.0, 1), (30.0, 30)])
+def test_margin_of_exactly_one_is_trimmed(exact, code):
+    assert trim.trim_code(reading_for(exact)) == code
 
 
 def test_margin_at_mid_code():
@@ -79,7 +94,7 @@ def test_margin_at_mid_code():
 
 
 @pytest.mark.parametrize("reading", [None, "", "0.6x", "volts", float("nan"), float("inf"), -float("inf"),
-                                     True, [0.6], 0.2, 0.95, -0.6, 600])
+                                     True, [0.6], 0.2, 0.95, -0.6, 600, 596.4, 300])
 def test_missing_or_garbled_reading_fails(reading):
     with pytest.raises(TrimError):
         trim.trim_code(reading)

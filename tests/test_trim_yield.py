@@ -6,7 +6,7 @@ import pytest
 
 from benches.commands import trim_yield
 from benches.commands.trim_yield import Outcome, YieldError
-from texora import model
+from texora import model, trim
 
 
 def bench_log(params, drop=None, extra=""):
@@ -80,9 +80,11 @@ def test_window_edges(value, passed):
     assert outcome((0.600, value, 0.600)).passed is passed
 
 
-@pytest.mark.parametrize("margin, passed", [(1.0, True), (0.999999, False)])
-def test_margin_edge(margin, passed):
-    assert outcome((0.600, 0.600, 0.600), margin).passed is passed
+@pytest.mark.parametrize("exact, rejected", [(1.0, False), (1.0 - 1e-4, True), (30.0, False), (30.0 + 1e-4, True)])
+def test_procedure_rejects_under_one_lsb_of_margin(exact, rejected):
+    law = trim.DESIGN
+    reading = law.ctat + (trim.TARGET - law.ctat) * (law.r16 + 16 - exact) / law.r16
+    assert trim_yield.tester_outcome(3, "tt", reading).rejected is rejected
 
 
 def test_range_reject_fails_and_is_not_trimmed():

@@ -26,7 +26,6 @@ SAMPLES = 30
 TEST_SUPPLY = 1.2
 SUPPLIES = (1.08, 1.2, 1.32)
 WINDOW = (0.596, 0.604)          # V, after trim at 27 C
-MIN_MARGIN = 1.0                 # LSB
 VARIED = model.MODEL_KEYS[2:]
 GROUPS = ("q1_", "q8_", "r1a", "r1b", "r3", "r0", "m2", "m3", "vos", "vbuf")
 LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")
@@ -155,12 +154,8 @@ class Outcome:
         return not self.rejected and all(WINDOW[0] <= value <= WINDOW[1] for value in self.vref.values())
 
     @property
-    def margin_ok(self):
-        return self.margin >= MIN_MARGIN
-
-    @property
     def passed(self):
-        return self.vref_ok and self.margin_ok
+        return self.vref_ok
 
 
 def tester_outcome(part, corner, reading):
@@ -372,18 +367,17 @@ def summary(outcomes, parts, samples, worst, worst_cause, thin, thin_cause):
     lines = [f"Texora trim yield on the Verilog-A model",
              f"seed {SEED}, {parts} parts drawn from {samples} mismatch samples at each of {', '.join(CORNERS)}",
              f"pass: 27 C, VDD {', '.join(f'{supply}' for supply in SUPPLIES)} V, VREF "
-             f"{WINDOW[0] * 1e3:.0f} to {WINDOW[1] * 1e3:.0f} mV, margin at least {MIN_MARGIN:.0f} LSB"]
+             f"{WINDOW[0] * 1e3:.0f} to {WINDOW[1] * 1e3:.0f} mV; the procedure rejects a part with "
+             f"less than {trim.MIN_MARGIN:g} LSB of margin"]
     good = sum(all(outcomes[corner][index].passed for corner in CORNERS) for index in range(parts))
     lines.append(f"yield: {good} of {parts} ({100 * good / parts:.1f}%)")
     lines.append("")
-    lines.append(f"{'corner':10s} {'rejects':>8s} {'misses':>8s} {'on VREF':>8s} {'on margin':>10s}")
+    lines.append(f"{'corner':10s} {'rejects':>8s} {'misses on VREF':>15s}")
     for corner in CORNERS:
         trimmed = [outcome for outcome in outcomes[corner] if not outcome.rejected]
         rejects = parts - len(trimmed)
         misses = sum(not outcome.passed for outcome in trimmed)
-        on_vref = sum(not outcome.vref_ok for outcome in trimmed)
-        on_margin = sum(not outcome.margin_ok for outcome in trimmed)
-        lines.append(f"{corner:10s} {rejects:8d} {misses:8d} {on_vref:8d} {on_margin:10d}")
+        lines.append(f"{corner:10s} {rejects:8d} {misses:15d}")
     lines.append("")
     if worst is None:
         lines.append("worst VREF after trim: no part was trimmed")
