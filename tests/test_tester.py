@@ -120,3 +120,39 @@ def test_settled_guess_rejects_a_cut_or_garbled_raw_file(tmp_path, cut):
 def test_settled_guess_rejects_a_missing_raw_file(tmp_path):
     with pytest.raises(OSError):
         spice.final_node_voltages(tmp_path / "none.raw")
+
+
+# trimmed slope of one mismatch term
+
+def sweep(offset=0.0, ptat=0.0):
+    """A settled sweep's figures: 600 mV flat, plus a constant and a PTAT part, in mV."""
+    figures = {f"vout_t{k}": 600.0 + offset + ptat * (temp + 273.15) for k, temp in enumerate(tester.SWEEP_TEMPS)}
+    figures["vout_mv"] = 600.0 + offset + ptat * 300.15
+    return tester.curve_of(figures)
+
+
+def test_offset_term_leaves_the_known_slope():
+    # a constant 1 mV, trimmed out at 27 C by a PTAT step, leaves -1 mV / 300.15 K
+    share = tester.trimmed_slope_ppm(sweep(offset=1.0), sweep(), sweep(ptat=0.01))
+    assert share == pytest.approx(-1e-3 / 300.15 / 0.6 * 1e6, rel=1e-3)
+
+
+def test_offset_term_of_the_other_sign_and_twice_the_size():
+    share = tester.trimmed_slope_ppm(sweep(offset=-2.0), sweep(), sweep(ptat=0.01))
+    assert share == pytest.approx(2e-3 / 300.15 / 0.6 * 1e6, rel=1e-3)
+
+
+def test_ptat_term_is_trimmed_out():
+    assert tester.trimmed_slope_ppm(sweep(ptat=0.003), sweep(), sweep(ptat=0.01)) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_a_missing_sweep_point_fails():
+    figures = {"vout_mv": 600.0, "vout_t0": 600.0}
+    with pytest.raises(KeyError):
+        tester.curve_of(figures)
+
+
+def test_chain_sigma_falls_with_the_root_of_the_units():
+    one = tester.chain_sigma((1, 0))
+    assert one == pytest.approx(0.015 / 40 ** 0.5)
+    assert tester.chain_sigma((4, 0)) == pytest.approx(one / 2)

@@ -1,5 +1,6 @@
 """Command benches for signoff: the tester trim and the trimmed temperature sweep."""
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -8,6 +9,8 @@ from benches.commands import spice
 from texora import trim
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "tools"))
+import core_sizes  # noqa: E402
 STATE_MV = (35.0, 75.0)       # drop across R0 in the settled core, over -40 to 85 C
 VREF_MV = (450.0, 750.0)
 SWEEP_TEMPS = [85 - 5 * step for step in range(26)]
@@ -183,7 +186,7 @@ def check_sweep(v27, curve, drops):
         raise spice.SimulationError(f"the sweep jumps by {max(kinks):.3f} mV near {SWEEP_TEMPS[worst]} C")
 
 
-def settled_sweep(name, workdir, title, code):
+def settled_sweep(name, workdir, title, code, before=""):
     """The temperature sweep at a code, from a settled point at 27 C, held to the settled core."""
     wanted = ["vout_mv", "vr0_mv"] + [f"{kind}_t{k}" for k in range(len(SWEEP_TEMPS)) for kind in ("vout", "vr0")]
 
@@ -192,7 +195,7 @@ def settled_sweep(name, workdir, title, code):
         drops = [figures[f"vr0_t{k}"] for k in range(len(SWEEP_TEMPS))]
         check_sweep(figures["vout_mv"], curve, drops)
 
-    return settled(name, workdir, 27, title, code, SWEEP, ".temp 27", wanted, check)
+    return settled(name, workdir, 27, title, code, before + SWEEP, ".temp 27", wanted, check)
 
 
 def run_trim_tc(workdir):
@@ -207,6 +210,89 @@ def run_trim_tc(workdir):
     print(f"tc_ppm = {box_tc_ppm(max(values), min(values), v27):.3f}")
 
 
+# Mismatch terms of the trimmed slope: (term, group, instance, kit coefficient of the
+# threshold's sigma in V um). The kit draws delvto with this coefficient over sqrt(W L).
+MOS_TERMS = [
+    ("pair_a", "pair", "xcore.xmna.nsg13_lv_nmos", 0.0039),
+    ("pair_b", "pair", "xcore.xmnb.nsg13_lv_nmos", 0.0039),
+    ("load_1", "first-stage loads", "xota.xml1.nsg13_lv_pmos", 0.0022),
+    ("load_2", "first-stage loads", "xota.xml2.nsg13_lv_pmos", 0.0022),
+    ("m1", "mirror", "xmirror.xm1.nsg13_lv_pmos", 0.0022),
+    ("m2", "mirror", "xmirror.xm2.nsg13_lv_pmos", 0.0022),
+    ("m3", "mirror", "xmirror.xm3.nsg13_lv_pmos", 0.0022),
+    ("buffer_pair_1", "buffer", "xbuf.xm1.nsg13_lv_nmos", 0.0039),
+    ("buffer_pair_2", "buffer", "xbuf.xm2.nsg13_lv_nmos", 0.0039),
+    ("buffer_load_3", "buffer", "xbuf.xm3.nsg13_lv_pmos", 0.0022),
+    ("buffer_load_4", "buffer", "xbuf.xm4.nsg13_lv_pmos", 0.0022),
+]
+
+# Resistor chains as (term, first long unit, units). The kit's rppd mismatch is 1.5 % of
+# sheet resistance over sqrt(W L), so a chain's sigma follows from its units.
+RPPD_SMM = 0.015
+RESISTOR_TERMS = [("r1a", "xcore.xr1ak_0.nr1", "R1_UNITS"), ("r1b", "xcore.xr1bk_0.nr1", "R1_UNITS"),
+                  ("r3", "xcore.xr3k_0.nr1", "R3_UNITS")]
+TEMPS_HOT, TEMPS_COLD = 0, len(SWEEP_TEMPS) - 1
+
+
+def chain_sigma(units):
+    """Relative sigma of a chain of (long, short) rppd units."""
+    long_units, short_units = units
+    width = core_sizes.RESISTOR_WIDTH
+    long_r, short_r = core_sizes.LONG_UNIT, core_sizes.SHORT_UNIT + 0.25   # heads add about a square
+    variance = long_units * (long_r * RPPD_SMM / math.sqrt(width * core_sizes.LONG_UNIT)) ** 2 + \
+        short_units * (short_r * RPPD_SMM / math.sqrt(width * core_sizes.SHORT_UNIT)) ** 2
+    return math.sqrt(variance) / (long_units * long_r + short_units * short_r)
+
+
+def curve_of(figures):
+    return [figures[f"vout_t{k}"] / 1000 for k in range(len(SWEEP_TEMPS))], figures["vout_mv"] / 1000
+
+
+def trimmed_slope_ppm(term, nominal, shape):
+    """Slope left by a term once a continuous trim has removed its error at 27 C, in ppm/C."""
+    (curve, v27), (base, base27), (step, step27) = term, nominal, shape
+    error27 = v27 - base27
+    weight = error27 / (step27 - base27)
+    residual = [value - low - weight * (high - low) for value, low, high in zip(curve, base, step)]
+    span = SWEEP_TEMPS[TEMPS_HOT] - SWEEP_TEMPS[TEMPS_COLD]
+    return (residual[TEMPS_HOT] - residual[TEMPS_COLD]) / span / base27 * 1e6
+
+
+def run_tc_terms(workdir):
+    """Each mismatch term at one sigma alone, and the slope it leaves after trim."""
+    nominal = curve_of(settled_sweep("nominal", workdir, "nominal sweep at code 16", 16))
+    shape = curve_of(settled_sweep("trim_step", workdir, "nominal sweep at code 17", 17))
+    shares = {}
+    groups = {}
+    for term, group, device, coefficient in MOS_TERMS:
+        path = f"@n.xdut.xref.{device}"
+        before = (f"let sigma = {coefficient}/sqrt({path}[w]*{path}[l]*1e12)\n"
+                  f"echo \"sigma_{term} = $&sigma\"\n"
+                  f"alter {path}[delvto] = $&sigma\n")
+        figures = settled_sweep(term, workdir, f"sweep with {term} one sigma up", 16, before)
+        shares[term] = trimmed_slope_ppm(curve_of(figures), nominal, shape)
+        groups.setdefault(group, []).append(shares[term])
+    for term, unit, sizes in RESISTOR_TERMS:
+        units = getattr(core_sizes, sizes)
+        sigma = chain_sigma(units)
+        long_r, short_r = core_sizes.LONG_UNIT, core_sizes.SHORT_UNIT + 0.25
+        total = units[0] * long_r + units[1] * short_r
+        path = f"@n.xdut.xref.{unit}"
+        before = f"alter {path}[l] = {core_sizes.LONG_UNIT * 1e-6 * (1 + sigma * total / long_r):.9g}\n"
+        print(f"sigma_{term} = {sigma:.6g}")
+        figures = settled_sweep(term, workdir, f"sweep with {term} one sigma up", 16, before)
+        shares[term] = trimmed_slope_ppm(curve_of(figures), nominal, shape)
+        groups.setdefault("resistors", []).append(shares[term])
+    for term, share in shares.items():
+        print(f"share_{term}_ppm = {share:.4f}")
+    total = 0.0
+    for group, values in groups.items():
+        rss = math.sqrt(sum(value * value for value in values))
+        total += rss * rss
+        print(f"group_{group.replace(' ', '_').replace('-', '_')}_ppm = {rss:.4f}")
+    print(f"total_sigma_ppm = {math.sqrt(total):.4f}")
+
+
 def box_tc_ppm(vmax, vmin, v27, span=125.0):
     """Box-method temperature coefficient in ppm/C."""
     if v27 <= 0:
@@ -215,11 +301,12 @@ def box_tc_ppm(vmax, vmin, v27, span=125.0):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("trim", "trim_tc"):
-        sys.exit("usage: python3 -m benches.commands.tester trim|trim_tc")
+    runs = {"trim": run_trim, "trim_tc": run_trim_tc, "tc_terms": run_tc_terms}
+    if len(argv) != 2 or argv[1] not in runs:
+        sys.exit("usage: python3 -m benches.commands.tester trim|trim_tc|tc_terms")
     workdir = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        (run_trim if argv[1] == "trim" else run_trim_tc)(workdir)
+        runs[argv[1]](workdir)
     except (spice.SimulationError, trim.TrimError, KeyError, OSError, ValueError) as error:
         sys.exit(f"{argv[1]}: {error}")
 
