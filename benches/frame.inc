@@ -1,4 +1,4 @@
-* Supply, trim pins at a code and the 10 pF load of the macro benches
+* Supply, trim pins at a code and the VREF load of the macro benches
 * A deck sets code, vstart and tramp before it includes this frame, or takes them from the run.
 
 Vsup vsup 0 DC {vdd} AC 0 PWL(0 {vstart} {tramp} {vdd})
@@ -14,7 +14,12 @@ ET3 p3 0 vsup 0 {floor(code/8)-2*floor(code/16)}
 RT3 p3 t3 1k
 ET4 p4 0 vsup 0 {floor(code/16)-2*floor(code/32)}
 RT4 p4 t4 1k
-XCL vref 0 cap_cmim w=81.6u l=81.6u
+
+* Size the square MIM load from cload with the kit's 1.5 fF/um2 and 40 aF/um, so 10 pF is
+* 81.6 um a side. The cap corners scale it by 0.9 and 1.1 as they would a real capacitor.
+.param cload=10p
+.param cload_side={(sqrt(0.0256+6*cload*1e15)-0.16)/3*1e-6}
+XCL vref 0 cap_cmim w={cload_side} l={cload_side}
 
 * Initial guesses for the settled core. The benches without an override run at each
 * corner's own supply and temperature, so the supply stands in for temperature:

@@ -1,4 +1,4 @@
-* Texora buffer phase margin into 10 pF
+* Texora buffer loop margins at the load cload
 
 .include benches/cells.inc
 .param code=16 vstart={vdd} tramp=10u
@@ -19,15 +19,17 @@ let vr0_mv = (v(xdut.vb)-v(xdut.vq8))*1000
 let vref_mv = v(vref)*1000
 echo "vr0_mv = $&vr0_mv"
 echo "vref_mv = $&vref_mv"
+let cload_pf = @c.xcl.c1[capacitance]*1e12
+echo "cload_pf = $&cload_pf"
 
 * voltage, then current injection
 alter Vi acmag=1
-ac dec 40 10 100meg
+ac dec 40 10 1g
 let tv = -v(vref)/v(fb)
 set voltage_plot = $curplot
 alter Vi acmag=0
 alter Ii acmag=1
-ac dec 40 10 100meg
+ac dec 40 10 1g
 let ti = i(Vi)/(1-i(Vi))
 let tv = {$voltage_plot}.tv
 let loop = (tv*ti - 1)/(tv + ti + 2)
@@ -40,5 +42,10 @@ let pm_deg = 180 + phase
 let gm_db = -loop_180
 echo "pm_deg = $&pm_deg"
 echo "gm_db = $&gm_db"
+
+* loop gain curve into the run's folder
+set wr_singlescale
+set wr_vecnames
+wrdata buf_loop.txt loop_db loop_ph
 .endc
 .end
