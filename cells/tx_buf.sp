@@ -50,8 +50,20 @@ XM5 out x VDD VDD sg13_lv_pmos w=30u l=0.2u ng=3 as=7.2p ad=7.2p ps=41.4u pd=41.
 XMH x hold VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u ; off once flag is high
 
 * compensation into the cascode source
-* The bottom plate is placed on out, so its substrate cap lands on the 10 pF node and not on yp.
+* The bottom plate is placed on out, so its substrate cap lands on the load and not on yp.
 XCC yp out cap_cmim w=52u l=52u ; 4.1 pF, open-loop unity gain near 5 MHz
+
+* Give the mirror side's cascode source the same capacitance as the compensated side.
+* Without it the mirror's share of the signal reaches x at full strength above the
+* unity-gain frequency, the cascode must cancel it, and the loop gain stays flat near
+* -6 dB up to 100 MHz: only 7.7 dB of gain margin into a light load.
+XCN yn VSS cap_cmim w=52u l=52u ; 4.1 pF, matches XCC, so the loop gain keeps falling at 20 dB/decade
+
+* Damp the output stage's local loop (x, out, XCC and the cascode). With a small load it
+* resonates near 100 MHz and with 10 pF near 20 MHz, which set the gain margin. x
+* turns resistive above about 2 MHz through this network.
+XRD x xd VSS rppd w=0.5u l=90u b=0 ; 47 kohm, the best gain margin at 0.5 and 10 pF together (16 to 62 kohm tried)
+XCD xd VDD cap_cmim w=36.5u l=36.5u ; 2 pF; bottom plate on VDD, as x follows VDD
 
 * wire loads
 XCp1 tail VSS cparasitic c=3f
@@ -66,5 +78,6 @@ XCp9 out VSS cparasitic c=5f
 XCp10 shift VSS cparasitic c=2f
 XCp11 replica_tail VSS cparasitic c=2f
 XCp12 replica_gate VSS cparasitic c=2f
+XCp13 xd VSS cparasitic c=2f
 
 .ends tx_buf
