@@ -17,7 +17,11 @@ RSRC vsrc inp 200k
 VPROBE inn out dc 0 ac 0
 
 XBUF vddb 0 inp inn out ib vddb tx_buf
-CL out 0 10p
+
+* load, sized as in the macro benches' frame
+.param cload=10p
+.param cload_side={(sqrt(0.0256+6*cload*1e15)-0.16)/3*1e-6}
+XCL out 0 cap_cmim w={cload_side} l={cload_side}
 
 .control
 set num_threads=1
@@ -28,6 +32,8 @@ let offset_mv = (v(out) - v(inp))*1000
 let idd_ua = i(VIDD)*1e6
 echo "offset_mv = $&offset_mv"
 echo "idd_ua = $&idd_ua"
+let cload_pf = @c.xcl.c1[capacitance]*1e12
+echo "cload_pf = $&cload_pf"
 
 * phase margin with the loop broken at inn
 alter VPROBE acmag=1
@@ -54,9 +60,18 @@ meas ac psrr_1meg find psrr at=1meg
 echo "psrr_db = $&psrr_worst"
 echo "psrr_1meg_db = $&psrr_1meg"
 
-* output noise density at 10 kHz
+* closed-loop peaking from inp to out
 alter VDD acmag=0
 alter VREF acmag=1
+ac dec 40 1k 1g
+let closed_db = db(v(out)/v(inp))
+let peaking_db = vecmax(closed_db)
+meas ac f_3db when closed_db=-3 fall=1
+let f_3db_mhz = f_3db/1e6
+echo "peaking_db = $&peaking_db"
+echo "f_3db_mhz = $&f_3db_mhz"
+
+* output noise density at 10 kHz
 noise v(out) VREF lin 1 10k 10k
 let vn_10k_uv = 1e6*onoise_spectrum
 echo "vn_10k_uv = $&vn_10k_uv"
@@ -85,6 +100,32 @@ let settle_small_ns = (t_small - 1u)*1e9
 echo "step_mv = $&step_mv"
 echo "overshoot_pct = $&overshoot_pct"
 echo "settle_small_ns = $&settle_small_ns"
+
+* The same step with the source resistor shorted, up at 1 us and down at 2 us, so that
+* the buffer's own response is seen rather than the source's RC.
+alter RSRC resistance = 1
+alter @VREF[pulse] = [ 0.6 0.605 1u 5n 5n 1u 4u ]
+tran 0.5n 3u
+meas tran up_before find v(out) at=0.99u
+meas tran up_peak max v(out) from=1u to=2u
+meas tran up_after find v(out) at=2u
+meas tran down_dip min v(out) from=2u to=3u
+meas tran down_after find v(out) at=3u
+let up_mv = (up_after - up_before)*1000
+let overshoot_up_pct = 100*(up_peak - up_after)/(up_after - up_before)
+let overshoot_down_pct = 100*(down_after - down_dip)/(up_after - down_after)
+let err_up = abs(v(out) - up_after)
+meas tran t_up when err_up=50u cross=last from=1u to=2u
+let settle_up_ns = (t_up - 1u)*1e9
+echo "up_mv = $&up_mv"
+echo "overshoot_up_pct = $&overshoot_up_pct"
+echo "overshoot_down_pct = $&overshoot_down_pct"
+echo "settle_up_ns = $&settle_up_ns"
+
+* the direct step's waveform into the run's folder
+set wr_singlescale
+set wr_vecnames
+wrdata buf_step.txt v(out) v(inp)
 .endc
 
 .end

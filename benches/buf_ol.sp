@@ -37,6 +37,18 @@ echo "vds_casc_n_mv = $&vds_casc_n_mv"
 echo "vds_casc_p_mv = $&vds_casc_p_mv"
 echo "vdsat_casc_mv = $&vdsat_casc_mv"
 
+* small-signal figures of the pair, the cascode and the output device
+let gm_pair_us = @n.xbuf.xm2.nsg13_lv_nmos[gm]*1e6
+let gm_casc_us = @n.xbuf.xm2c.nsg13_lv_nmos[gm]*1e6
+let gm_out_us = @n.xbuf.xm5.nsg13_lv_pmos[gm]*1e6
+let cgg_out_ff = @n.xbuf.xm5.nsg13_lv_pmos[cgg]*1e15
+let gm_load_us = @n.xbuf.xm3.nsg13_lv_pmos[gm]*1e6
+echo "gm_pair_us = $&gm_pair_us"
+echo "gm_casc_us = $&gm_casc_us"
+echo "gm_out_us = $&gm_out_us"
+echo "cgg_out_ff = $&cgg_out_ff"
+echo "gm_load_us = $&gm_load_us"
+
 * gain from inn to out, sign removed
 ac dec 40 0.1 100meg
 let gain = -v(out)/v(inn)
