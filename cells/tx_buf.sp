@@ -13,6 +13,13 @@ XMS3 out ib_buf VSS VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u p
 XMRS replica_tail ib_buf VSS VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; replica tail, takes XMR and XMNC
 XMN pb ib_buf VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; a quarter unit into XMPB
 
+* cascode bleeds
+* Keep both cascodes on when the pair is steered to one side, as it is while hold is low.
+* Otherwise yn rises 0.36 V, and on release XM1 must discharge XCN before the mirror
+* answers: the output overshot by 45 % in buf_cl's release test.
+XMBN yn ib_buf VSS VSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; an eighth of a unit, about 0.5 uA, long for low noise
+XMBP yp ib_buf VSS VSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matches XMBN, so the mirror stays balanced
+
 * cascode gate bias
 * The cascode gates sit a fixed step above a replica of the tail, so the pair keeps its
 * VDS over process and temperature and the cascodes get the rest. Keep this bias off the
@@ -39,8 +46,8 @@ XM1C dn vbn yn VSS sg13_lv_nmos w=18u l=0.5u ng=2 as=6.12p ad=3.42p ps=37.4u pd=
 XM2C x vbn yp VSS sg13_lv_nmos w=18u l=0.5u ng=2 as=6.12p ad=3.42p ps=37.4u pd=18.8u ; weak inversion for gm of the current buffer and a low VDS,sat
 
 * mirror load
-XM3 dn dn VDD VDD sg13_lv_pmos w=30u l=1u ng=3 as=7.2p ad=7.2p ps=41.4u pd=41.4u ; wide for a low VSG at 85 C, 1.08 V; fingers of 10 um, as the PMOS card bends above about 16 um
-XM4 x dn VDD VDD sg13_lv_pmos w=30u l=1u ng=3 as=7.2p ad=7.2p ps=41.4u pd=41.4u ; matches XM3
+XM3 dn dn VDD VDD sg13_lv_pmos w=45u l=1.5u ng=3 as=10.8p ad=10.8p ps=62.1u pd=62.1u ; wide for a low VSG at 85 C, 1.08 V, long for less flicker; fingers of 15 um, as the PMOS card bends above about 16 um
+XM4 x dn VDD VDD sg13_lv_pmos w=45u l=1.5u ng=3 as=10.8p ad=10.8p ps=62.1u pd=62.1u ; matches XM3
 
 * output stage
 XM5 out x VDD VDD sg13_lv_pmos w=30u l=0.2u ng=3 as=7.2p ad=7.2p ps=41.4u pd=41.4u ; VSG matches XM3, so x sits at dn; short for low gate cap on x
