@@ -16,7 +16,10 @@ RSRC vsrc inp 200k
 * loop probe at inn, which draws no current
 VPROBE inn out dc 0 ac 0
 
-XBUF vddb 0 inp inn out ib vddb tx_buf
+* hold pin, on the buffer's supply until the release test
+VHOLD hold vddb DC 0 PWL(0 0 1 0)
+
+XBUF vddb 0 inp inn out ib hold tx_buf
 
 * load, sized as in the macro benches' frame
 .param cload=10p
@@ -126,6 +129,23 @@ echo "settle_up_ns = $&settle_up_ns"
 set wr_singlescale
 set wr_vecnames
 wrdata buf_step.txt v(out) v(inp)
+
+* Release the hold at 1 us with the reference already at 0.6 V through the source
+* resistor, as the start-up does once the core has settled.
+let vdd_v = v(vdd)[0]
+alter RSRC resistance = 200k
+alter @VREF[pulse] = [ 0.6 0.6 0 1n 1n 1 2 ]
+alter @VHOLD[pwl] = [ 0 -$&vdd_v 1u -$&vdd_v 1.01u 0 ]
+tran 1n 6u
+meas tran release_peak max v(out) from=1u to=6u
+meas tran release_final find v(out) at=6u
+let release_overshoot_pct = 100*(release_peak - release_final)/release_final
+let err_release = abs(v(out) - release_final)
+meas tran t_release when err_release=6m cross=last
+let release_settle_ns = (t_release - 1u)*1e9
+echo "release_overshoot_pct = $&release_overshoot_pct"
+echo "release_settle_ns = $&release_settle_ns"
+wrdata buf_release.txt v(out) v(xbuf.x) v(xbuf.yn) v(xbuf.yp)
 .endc
 
 .end

@@ -37,6 +37,25 @@ echo "vds_casc_n_mv = $&vds_casc_n_mv"
 echo "vds_casc_p_mv = $&vds_casc_p_mv"
 echo "vdsat_casc_mv = $&vdsat_casc_mv"
 
+* thinnest saturation margin, VDS - VDSAT, over the buffer's devices that conduct
+let sat_margin_mv = 1e3
+foreach device xmb xmt1 xms1 xmrs xmn xmnc xmr xm1 xm2 xm1c xm2c
+  let margin = (@n.xbuf.{$device}.nsg13_lv_nmos[vds] - @n.xbuf.{$device}.nsg13_lv_nmos[vdss])*1000
+  if margin < sat_margin_mv
+    let sat_margin_mv = margin
+    set thinnest = $device
+  end
+end
+foreach device xmpb xmpc1 xm3 xm4 xm5
+  let margin = (@n.xbuf.{$device}.nsg13_lv_pmos[vds] - @n.xbuf.{$device}.nsg13_lv_pmos[vdss])*1000
+  if margin < sat_margin_mv
+    let sat_margin_mv = margin
+    set thinnest = $device
+  end
+end
+echo "sat_margin_mv = $&sat_margin_mv"
+echo "thinnest device: $thinnest"
+
 * small-signal figures of the pair, the cascode and the output device
 let gm_pair_us = @n.xbuf.xm2.nsg13_lv_nmos[gm]*1e6
 let gm_casc_us = @n.xbuf.xm2c.nsg13_lv_nmos[gm]*1e6
