@@ -69,7 +69,7 @@ XCN yn VSS cap_cmim w=52u l=52u ; 4.1 pF, matches XCC, so the loop gain keeps fa
 * Damp the output stage's local loop (x, out, XCC and the cascode). With a small load it
 * resonates near 100 MHz and with 10 pF near 20 MHz, which set the gain margin. x
 * turns resistive above about 2 MHz through this network.
-XRD x xd VSS rppd w=0.5u l=90u b=0 ; 47 kohm, the best gain margin at 0.5 and 10 pF together (16 to 62 kohm tried)
+XRD x xd VSS rppd w=0.5u l=90u b=0 ; 47 kohm, the best gain margin at 0.5 and 10 pF together (31 to 62 kohm tried)
 XCD xd VDD cap_cmim w=36.5u l=36.5u ; 2 pF; bottom plate on VDD, as x follows VDD
 
 * wire loads
