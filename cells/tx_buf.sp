@@ -16,9 +16,10 @@ XMN pb ib_buf VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 * cascode bleeds
 * Keep both cascodes on when the pair is steered to one side, as it is while hold is low.
 * Otherwise yn rises 0.36 V, and on release XM1 must discharge XCN before the mirror
-* answers: the output overshot by 45 % in buf_cl's release test.
-XMBN yn ib_buf VSS VSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; an eighth of a unit, about 0.5 uA, long for low noise
-XMBP yp ib_buf VSS VSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matches XMBN, so the mirror stays balanced
+* answers: the output overshot by 45 % in buf_cl's release test. The bleeds are 1 um
+* wide because at 2 um (l = 4 to 8 um) loop_dc's sweep stopped at 0.335 V at slow_cold.
+XMBN yn ib_buf VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; an eighth of a unit, about 0.4 uA
+XMBP yp ib_buf VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches XMBN, so the mirror stays balanced
 
 * cascode gate bias
 * The cascode gates sit a fixed step above a replica of the tail, so the pair keeps its
