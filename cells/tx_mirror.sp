@@ -3,32 +3,49 @@
 .subckt tx_mirror VDD VSS vg va vb vbg ib_ota ib_buf ib_start vtrim
 
 * core legs M1 M2 M3
-XM1 va vg VDD VDD sg13_lv_pmos w=32u l=8u ng=4 as=5.4p ad=5.4p ps=40u pd=40u   ; 256 um2 for 0.3% matching, W/L 4 keeps VDS,sat under 0.2 V
-XM2 vb vg VDD VDD sg13_lv_pmos w=32u l=8u ng=4 as=5.4p ad=5.4p ps=40u pd=40u   ; as M1
-XM3 m3_drain vg VDD VDD sg13_lv_pmos w=32u l=8u ng=4 as=5.4p ad=5.4p ps=40u pd=40u  ; as M1, drain held near va by XMC3
+XM1 m1_drain vg m1_source VDD sg13_lv_pmos w=32u l=8u ng=4 as=5.4p ad=5.4p ps=40u pd=40u   ; 256 um2 for 0.3% matching, W/L 4 keeps VDS,sat under 0.2 V
+XM2 m2_drain vg m2_source VDD sg13_lv_pmos w=32u l=8u ng=4 as=5.4p ad=5.4p ps=40u pd=40u   ; as M1
+XM3 m3_drain vg m3_source VDD sg13_lv_pmos w=32u l=8u ng=4 as=5.4p ad=5.4p ps=40u pd=40u   ; as M1
+
+* Cascode all three legs from one gate, so their drains sit at the same voltage whatever
+* va, vb and vbg do. M3 alone had a cascode whose gate followed va. Near 85 C vbg rises
+* above va, that cascode left saturation, and M3's lower VDS gave it a larger output
+* conductance than M1's. Its current then followed the supply more than M1's did, which
+* cost up to 4 dB of supply rejection at code 31, where vbg is highest.
+XMC1 va vcas m1_drain VDD sg13_lv_pmos w=16u l=1u ng=2 as=2.7p ad=2.7p ps=20u pd=20u   ; weak inversion for a low VDS,sat
+XMC2 vb vcas m2_drain VDD sg13_lv_pmos w=16u l=1u ng=2 as=2.7p ad=2.7p ps=20u pd=20u   ; as XMC1
+XMC3 vbg vcas m3_drain VDD sg13_lv_pmos w=16u l=1u ng=2 as=2.7p ad=2.7p ps=20u pd=20u  ; as XMC1
 
 * bias legs
-XM4 ib_ota vg VDD VDD sg13_lv_pmos w=8u l=2u ng=1 as=2.7p ad=2.7p ps=17u pd=17u     ; W/L 4, one leg current
-XM5 ib_buf vg VDD VDD sg13_lv_pmos w=8u l=2u ng=1 as=2.7p ad=2.7p ps=17u pd=17u     ; W/L 4, one leg current
-XM6 ib_start vg VDD VDD sg13_lv_pmos w=4u l=2u ng=1 as=1.4p ad=1.4p ps=9u pd=9u     ; W/L 2, half a leg
-XM7 vtrim vg VDD VDD sg13_lv_pmos w=4u l=2u ng=1 as=1.4p ad=1.4p ps=9u pd=9u     ; W/L 2, half a leg; short, as its supply ripple only needs to stay 20 dB down
+XM4 ib_ota vg m4_source VDD sg13_lv_pmos w=8u l=2u ng=1 as=2.7p ad=2.7p ps=17u pd=17u     ; W/L 4, one leg current
+XM5 ib_buf vg m5_source VDD sg13_lv_pmos w=8u l=2u ng=1 as=2.7p ad=2.7p ps=17u pd=17u     ; W/L 4, one leg current
+XM6 ib_start vg m6_source VDD sg13_lv_pmos w=4u l=2u ng=1 as=1.4p ad=1.4p ps=9u pd=9u     ; W/L 2, half a leg
+XM7 vtrim vg m7_source VDD sg13_lv_pmos w=4u l=2u ng=1 as=1.4p ad=1.4p ps=9u pd=9u     ; W/L 2, half a leg; short, as its supply ripple only needs to stay 20 dB down
 
-* M3 cascode, gate one NMOS VGS below va
-* m3_drain sits 35 to 50 mV above va when cold. Near 85 C va falls below vbg, so XMC3
-* enters triode and the offset grows to 70 to 80 mV. That growth is intended, because
-* M3's output conductance is largest at low VDS and the extra offset balances it.
-* Keep this group after the bias legs. Listed right after XM3, it changed the solver's
-* pivot order and the loop_dc sweep stalled on Q1 at tt.
-XMC3 vbg cascode_gate m3_drain VDD sg13_lv_pmos w=16u l=1u ng=2 as=2.7p ad=2.7p ps=20u pd=20u  ; weak inversion for a low VDS,sat; bulk on VDD, as a bulk on m3_drain stalled loop_dc at slow_cold
-XMF VDD va cascode_gate VSS sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u   ; level shift from va; W/L 1/8 sets the offset above
-XMNS cascode_gate follower_bias VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=5.4u pd=5.4u   ; follower sink, copies XMND
+* Cascode gate, a fixed step below VDD: a quarter leg into a narrow diode. The legs then
+* keep 0.16 to 0.28 V and the cascodes 0.12 to 0.5 V over the corners and codes.
+XMB cas_bias vg mb_source VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=5.4u pd=5.4u   ; W/L 1, a quarter leg
+XMND cas_bias cas_bias VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=5.4u pd=5.4u   ; takes the quarter leg
+XMNS vcas cas_bias VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=5.4u pd=5.4u   ; copies XMND
+XMCB vcas vcas VDD VDD sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u   ; W/L 1/8, about 0.75 V of VSG
 
-* follower bias
-XMB follower_bias vg VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=5.4u pd=5.4u   ; W/L 1, a quarter leg
-XMND follower_bias follower_bias VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=5.4u pd=5.4u   ; takes the quarter leg
+* Source resistors, about 55 mV at every device's current. They cut the legs' flicker
+* and thermal noise at VREF to about a third and make the loop 4 dB slower, which the
+* gain margin needed. Every device on vg takes the same drop, so the bias legs keep
+* their ratio to M1.
+XR1 VDD m1_source VSS rppd w=1u l=80u b=0                                      ; 21 kohm, two core units
+XR2 VDD m2_source VSS rppd w=1u l=80u b=0                                      ; as XR1
+XR3 VDD m3_source VSS rppd w=1u l=80u b=0                                      ; as XR1
+XR4 VDD m4_source VSS rppd w=1u l=80u b=0                                      ; as XR1, one leg current
+XR5 VDD m5_source VSS rppd w=1u l=80u b=0                                      ; as XR4
+XR6 VDD m6_source VSS rppd w=1u l=160u b=0                                     ; 41 kohm, half a leg
+XR7 VDD m7_source VSS rppd w=1u l=160u b=0                                     ; as XR6
+XRB VDD mb_source VSS rppd w=1u l=320u b=0                                     ; 82 kohm, a quarter leg
 
 * wire loads
 XCPG vg VDD cparasitic c=30f
-XCPC cascode_gate VSS cparasitic c=5f
-XCPD m3_drain VSS cparasitic c=10f
+XCPV vcas VDD cparasitic c=5f
+XCPD1 m1_drain VSS cparasitic c=10f
+XCPD2 m2_drain VSS cparasitic c=10f
+XCPD3 m3_drain VSS cparasitic c=10f
 .ends tx_mirror
