@@ -29,10 +29,9 @@ XMND cas_bias cas_bias VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=
 XMNS vcas cas_bias VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=5.4u pd=5.4u   ; copies XMND
 XMCB vcas vcas VDD VDD sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u   ; W/L 1/8, about 0.75 V of VSG
 
-* Source resistors, about 55 mV at every device's current. They cut the legs' flicker
-* and thermal noise at VREF to about a third and make the loop 4 dB slower, which the
-* gain margin needed. Every device on vg takes the same drop, so the bias legs keep
-* their ratio to M1.
+* Source resistors, about 55 mV at every device's current. They cut the legs' noise
+* at VREF to about a third, flicker and thermal alike, and slow the core loop by about
+* 5 dB. Every device on vg takes the same drop, so the bias legs keep their ratio to M1.
 XR1 VDD m1_source VSS rppd w=1u l=80u b=0                                      ; 21 kohm, two core units
 XR2 VDD m2_source VSS rppd w=1u l=80u b=0                                      ; as XR1
 XR3 VDD m3_source VSS rppd w=1u l=80u b=0                                      ; as XR1

@@ -11,7 +11,7 @@ XML1 nd1 nd1 VDD VDD sg13_lv_pmos w=16u l=8u ng=2 as=2.7p ad=2.7p ps=20u pd=20u 
 XML2 nd2 nd1 VDD VDD sg13_lv_pmos w=16u l=8u ng=2 as=2.7p ad=2.7p ps=20u pd=20u   ; as ML1
 
 * second stage
-XMP2 vgo nd2 mp2_source VDD sg13_lv_pmos w=32u l=2u ng=4 as=5.4p ad=5.4p ps=40u pd=40u     ; W/L 8 loads': four times the tail current, for an output pole above the core's lag
+XMP2 vgo nd2 mp2_source VDD sg13_lv_pmos w=32u l=2u ng=4 as=5.4p ad=5.4p ps=40u pd=40u     ; eight times a load's W/L: four times the tail current, for an output pole above the core's lag
 
 * Sink copied from the va side's load through a replica of ML1. When the legs run away,
 * vb climbs far above va and steers the whole tail to nd2, so the replica and the sink
@@ -47,10 +47,10 @@ XMH2 ncas kick VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.3u p
 XCNC ncas VSS cap_cmim w=18u l=18u                                             ; 0.5 pF
 
 * Miller compensation
-* The nulling zero sits near 400 kHz at 27 C, well below the output pole, so the loop
-* keeps 80 degrees and about 17 dB of gain margin at every corner and code. The loop gain
-* then falls slowly past its unity gain and stays 15 dB or more below it up to the
-* -180 degree crossing near 2.5 MHz.
+* The nulling zero sits near 450 kHz at 27 C, well below the output pole, so the loop
+* keeps 78 degrees and 18 dB of gain margin or more at every corner and code. Past its
+* unity gain the loop gain falls slowly and stays 15 dB or more below it up to the
+* -180 degree crossing, near 2 to 3 MHz.
 XCC vgo ncc cap_cmim w=99u l=99u                                              ; 14.7 pF
 XRZ ncc nd2 VSS rhigh w=0.5u l=10u b=0                                         ; 30 kohm at 27 C
 
