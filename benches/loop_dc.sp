@@ -21,7 +21,9 @@ Vbrk vdd vg DC 0.8
 
 .control
 set num_threads=1
-option itl2=300
+* With the drawn core at slow_cold, 300 iterations a point stopped the sweep on Q8 near
+* 545 mV of VSG; 1000 let every point converge from its neighbour.
+option itl2=1000 itl6=100
 * sweep down from the high-current end, where every device conducts
 dc Vbrk 0.8 $&vsg_start -$&vsg_step
 let net_na = 1e9*i(Vbrk)
