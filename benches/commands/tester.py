@@ -231,6 +231,9 @@ MOS_TERMS = [
 RPPD_SMM = 0.015
 RESISTOR_TERMS = [("r1a", "xcore.xr1ak_0.nr1", "R1_UNITS"), ("r1b", "xcore.xr1bk_0.nr1", "R1_UNITS"),
                   ("r3", "xcore.xr3k_0.nr1", "R3_UNITS")]
+# single rppd devices: (term, group, instance), each at its own sigma
+UNIT_TERMS = [("m1_source", "mirror", "xmirror.xr1.nr1"), ("m2_source", "mirror", "xmirror.xr2.nr1"),
+              ("m3_source", "mirror", "xmirror.xr3.nr1")]
 TEMPS_HOT, TEMPS_COLD = 0, len(SWEEP_TEMPS) - 1
 
 
@@ -283,6 +286,14 @@ def run_tc_terms(workdir):
         figures = settled_sweep(term, workdir, f"sweep with {term} one sigma up", 16, before)
         shares[term] = trimmed_slope_ppm(curve_of(figures), nominal, shape)
         groups.setdefault("resistors", []).append(shares[term])
+    for term, group, unit in UNIT_TERMS:
+        path = f"@n.xdut.xref.{unit}"
+        before = (f"let sigma = {RPPD_SMM}/sqrt({path}[w]*{path}[l]*1e12)\n"
+                  f"echo \"sigma_{term} = $&sigma\"\n"
+                  f"alter {path}[l] = {path}[l]*(1 + sigma)\n")
+        figures = settled_sweep(term, workdir, f"sweep with {term} one sigma up", 16, before)
+        shares[term] = trimmed_slope_ppm(curve_of(figures), nominal, shape)
+        groups.setdefault(group, []).append(shares[term])
     for term, share in shares.items():
         print(f"share_{term}_ppm = {share:.4f}")
     total = 0.0
