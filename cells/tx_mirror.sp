@@ -3,9 +3,9 @@
 .subckt tx_mirror VDD VSS vg va vb vbg ib_ota ib_buf ib_start vtrim
 
 * core legs M1 M2 M3
-XM1 m1_drain vg m1_source VDD sg13_lv_pmos w=32u l=8u ng=4 as=5.4p ad=5.4p ps=40u pd=40u   ; 256 um2 for 0.3% matching, W/L 4 keeps VDS,sat under 0.2 V
-XM2 m2_drain vg m2_source VDD sg13_lv_pmos w=32u l=8u ng=4 as=5.4p ad=5.4p ps=40u pd=40u   ; as M1
-XM3 m3_drain vg m3_source VDD sg13_lv_pmos w=32u l=8u ng=4 as=5.4p ad=5.4p ps=40u pd=40u   ; as M1
+XM1 m1_drain vg m1_source VDD sg13_lv_pmos w=48u l=12u ng=6 as=8.1p ad=8.1p ps=60u pd=60u   ; 256 um2 for 0.3% matching, W/L 4 keeps VDS,sat under 0.2 V
+XM2 m2_drain vg m2_source VDD sg13_lv_pmos w=48u l=12u ng=6 as=8.1p ad=8.1p ps=60u pd=60u   ; as M1
+XM3 m3_drain vg m3_source VDD sg13_lv_pmos w=48u l=12u ng=6 as=8.1p ad=8.1p ps=60u pd=60u   ; as M1
 
 * Cascode all three legs from one gate, so their drains sit at the same voltage whatever
 * va, vb and vbg do. M3 alone had a cascode whose gate followed va. Near 85 C vbg rises
@@ -32,9 +32,9 @@ XMCB vcas vcas VDD VDD sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.7u pd=
 * Source resistors, about 55 mV at every device's current. They cut the legs' noise
 * at VREF to about a third, flicker and thermal alike, and slow the core loop by about
 * 5 dB. Every device on vg takes the same drop, so the bias legs keep their ratio to M1.
-XR1 VDD m1_source VSS rppd w=1u l=80u b=0                                      ; 21 kohm, two core units
-XR2 VDD m2_source VSS rppd w=1u l=80u b=0                                      ; as XR1
-XR3 VDD m3_source VSS rppd w=1u l=80u b=0                                      ; as XR1
+XR1 VDD m1_source VSS rppd w=4u l=320u b=0                                      ; 21 kohm, two core units
+XR2 VDD m2_source VSS rppd w=4u l=320u b=0                                      ; as XR1
+XR3 VDD m3_source VSS rppd w=4u l=320u b=0                                      ; as XR1
 XR4 VDD m4_source VSS rppd w=1u l=80u b=0                                      ; as XR1, one leg current
 XR5 VDD m5_source VSS rppd w=1u l=80u b=0                                      ; as XR4
 XR6 VDD m6_source VSS rppd w=1u l=160u b=0                                     ; 41 kohm, half a leg

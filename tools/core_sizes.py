@@ -19,5 +19,5 @@ Q8_UNITS = 32
 SWITCH = {"w": 320.0, "l": 0.13, "ng": 64, "as": 61.55, "ad": 61.55, "ps": 349.6, "pd": 349.6}   # junctions as the drawn fingers give them
 
 # OTA input pair, NMOS, each device
-PAIR = {"w": 10.0, "l": 34.0, "ng": 1, "as": 3.4, "ad": 3.4, "ps": 21.0, "pd": 21.0}
+PAIR = {"w": 20.0, "l": 34.0, "ng": 1, "as": 6.8, "ad": 6.8, "ps": 41.0, "pd": 41.0}
 

@@ -33,7 +33,7 @@ NPN_PITCH = (7.5, 8.0)
 NPN_GRID = (8, 8)    # rows and columns, the ring of dummies included
 NPN_TOP = (NPN_GRID[0] - 1) * NPN_PITCH[1] + 3.78 + 1.2  # top of the npn array's tie ring over its first row
 SWITCH_ROW = 18.0     # upper row of trim switches
-PAIR_PITCH = 7.0
+PAIR_PITCH = PAIR["w"] / 2 + 2.0   # a unit and its gate strap
 SWITCH_PITCH = 42.0  # bit columns, whose wells sit on different nets
 CONT, CONT_SPACE = 0.16, 0.18
 
