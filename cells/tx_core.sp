@@ -205,7 +205,7 @@ XMP4 segp4 tg4 vq8 seg4 sg13_lv_pmos w=320u l=0.13u ng=64 as=61.55p ad=61.55p ps
 XMB4 seg4 tgb4 vq8 seg4 sg13_lv_pmos w=320u l=0.13u ng=64 as=61.55p ad=61.55p ps=349.6u pd=349.6u    ; bypass switch, as the pass switch
 
 * OTA input pair, drawn with the core for matching
-XMNA nd1 va ntail VSS sg13_lv_nmos w=20u l=34u ng=1 as=6.8p ad=6.8p ps=41u pd=41u    ; 340 um2 for offset, long L for low gm noise
+XMNA nd1 va ntail VSS sg13_lv_nmos w=20u l=34u ng=1 as=6.8p ad=6.8p ps=41u pd=41u    ; 680 um2 for offset, long L for low gm noise
 XMNB nd2 vb ntail VSS sg13_lv_nmos w=20u l=34u ng=1 as=6.8p ad=6.8p ps=41u pd=41u    ; as XMNA
 
 .ends tx_core

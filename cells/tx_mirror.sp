@@ -3,7 +3,7 @@
 .subckt tx_mirror VDD VSS vg va vb vbg ib_ota ib_buf ib_start vtrim
 
 * core legs M1 M2 M3
-XM1 m1_drain vg m1_source VDD sg13_lv_pmos w=48u l=12u ng=6 as=8.1p ad=8.1p ps=60u pd=60u   ; 256 um2 for 0.3% matching, W/L 4 keeps VDS,sat under 0.2 V
+XM1 m1_drain vg m1_source VDD sg13_lv_pmos w=48u l=12u ng=6 as=8.1p ad=8.1p ps=60u pd=60u   ; 576 um2: M2 and M3 against M1 were the largest terms of the trimmed slope; W/L 4 keeps VDS,sat under 0.2 V
 XM2 m2_drain vg m2_source VDD sg13_lv_pmos w=48u l=12u ng=6 as=8.1p ad=8.1p ps=60u pd=60u   ; as M1
 XM3 m3_drain vg m3_source VDD sg13_lv_pmos w=48u l=12u ng=6 as=8.1p ad=8.1p ps=60u pd=60u   ; as M1
 
@@ -32,10 +32,10 @@ XMCB vcas vcas VDD VDD sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.7u pd=
 * Source resistors, about 55 mV at every device's current. They cut the legs' noise
 * at VREF to about a third, flicker and thermal alike, and slow the core loop by about
 * 5 dB. Every device on vg takes the same drop, so the bias legs keep their ratio to M1.
-XR1 VDD m1_source VSS rppd w=4u l=320u b=0                                      ; 21 kohm, two core units
+XR1 VDD m1_source VSS rppd w=4u l=320u b=0                                      ; 21 kohm; four times the area of a 1u unit halves its mismatch
 XR2 VDD m2_source VSS rppd w=4u l=320u b=0                                      ; as XR1
 XR3 VDD m3_source VSS rppd w=4u l=320u b=0                                      ; as XR1
-XR4 VDD m4_source VSS rppd w=1u l=80u b=0                                      ; as XR1, one leg current
+XR4 VDD m4_source VSS rppd w=1u l=80u b=0                                      ; 21 kohm, one leg current
 XR5 VDD m5_source VSS rppd w=1u l=80u b=0                                      ; as XR4
 XR6 VDD m6_source VSS rppd w=1u l=160u b=0                                     ; 41 kohm, half a leg
 XR7 VDD m7_source VSS rppd w=1u l=160u b=0                                     ; as XR6

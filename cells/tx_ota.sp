@@ -4,7 +4,7 @@
 
 * bias diode and tail
 XMB ib_ota ib_ota VSS VSS sg13_lv_nmos w=4u l=4u ng=1 as=1.4p ad=1.4p ps=9u pd=9u     ; takes the ib_ota leg
-XMT ntail ib_ota VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u ; half the leg: the pair's thermal noise falls with its current
+XMT ntail ib_ota VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u ; a quarter of the leg: with the doubled pair's gate on va and vb, a higher gm1 cost the loop its gain margin
 
 * first stage load
 XML1 nd1 nd1 VDD VDD sg13_lv_pmos w=16u l=8u ng=2 as=2.7p ad=2.7p ps=20u pd=20u   ; 128 um2 against flicker; weak inversion keeps nd1 0.2 V above the tail at slow_cold

@@ -55,7 +55,7 @@ def main():
     lines += [
         "",
         "* OTA input pair, drawn with the core for matching",
-        f"XMNA nd1 va ntail VSS sg13_lv_nmos {mos(PAIR)}    ; 340 um2 for offset, long L for low gm noise",
+        f"XMNA nd1 va ntail VSS sg13_lv_nmos {mos(PAIR)}    ; 680 um2 for offset, long L for low gm noise",
         f"XMNB nd2 vb ntail VSS sg13_lv_nmos {mos(PAIR)}    ; as XMNA",
         "",
         ".ends tx_core",
