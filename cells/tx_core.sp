@@ -147,8 +147,7 @@ XR3U_0 r3_m 3u_1 VSS rppd w=1u l=2u b=0    ; R3 fine part
 XR3U_1 3u_1 3u_2 VSS rppd w=1u l=2u b=0    ; R3 fine part
 XR3U_2 3u_2 3u_3 VSS rppd w=1u l=2u b=0    ; R3 fine part
 XR3U_3 3u_3 3u_4 VSS rppd w=1u l=2u b=0    ; R3 fine part
-XR3U_4 3u_4 3u_5 VSS rppd w=1u l=2u b=0    ; R3 fine part
-XR3U_5 3u_5 VSS VSS rppd w=1u l=2u b=0    ; R3 fine part
+XR3U_4 3u_4 VSS VSS rppd w=1u l=2u b=0    ; R3 fine part
 
 * R0 fixed part
 XR0K_0 vb 0k_1 VSS rppd w=1u l=40u b=0    ; R0 fixed unit, as R1's

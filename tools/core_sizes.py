@@ -7,7 +7,7 @@ SHORT_UNIT = 2.0            # Ru, 0.58 kohm, also the trim LSB
 
 # units of each resistor: (long, short)
 R1_UNITS = (37, 1)          # R1 against R0 sets the CTAT share for zero slope
-R3_UNITS = (21, 6)          # puts the least trimmed slope at 600 mV
+R3_UNITS = (21, 5)          # puts the least trimmed slope at 600 mV
 R0_UNITS = (4, 3)           # fixed part of R0, 600 mV at code 16
 TRIM_BITS = 5
 
