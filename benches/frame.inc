@@ -21,9 +21,10 @@ RT4 p4 t4 1k
 .param cload_side={(sqrt(0.0256+6*cload*1e15)-0.16)/3*1e-6}
 XCL vref 0 cap_cmim w={cload_side} l={cload_side}
 
-* Initial guesses for the settled core. The benches without an override run at each
-* corner's own supply and temperature, so the supply stands in for temperature:
-* 1.08 V is -40 C (VBE near 0.74 V), 1.32 V is 85 C (VBE near 0.56 V).
+* Initial guesses for the settled core. They take the supply for temperature (1.08 V for
+* -40 C, VBE near 0.74 V; 1.32 V for 85 C, VBE near 0.56 V), which holds at tt, slow_cold
+* and fast_hot only. At slow_hot and fast_cold the guess for va is 0.19 V off, and the
+* operating points still converge from it.
 .param guess_va={0.65-0.75*(vdd-1.2)}
 .param guess_vq8={guess_va-0.0555-0.096*(vdd-1.2)}
 .param guess_vg={vdd-0.55}
