@@ -12,8 +12,9 @@
 * The off switches' gates couple into R0 through their overlap and gate-bulk
 * capacitance, so a gate level that carries the supply ripple moves VREF. Half a leg
 * current into an rppd load gives a rail of about 1.23 VBG that follows the core, not
-* the supply, and keeps every off switch at least 0.2 V above its channel. The NOR gates'
-* pull-ups sit on the rail, their pull-downs and the input inverters are driven at VDD.
+* the supply. At -40 C it sits 13 mV below the top of R0 (vb), so the off switches stay off
+* through their threshold alone there; at 85 C it is 160 mV above. The NOR gates' pull-ups
+* sit on the rail, their pull-downs and the input inverters are driven at VDD.
 XRQ vtrim VSS VSS rppd w=0.5u l=1040u b=0                                                  ; 535 kohm, ratio-matched to R3
 XCQ vtrim VSS cap_cmim w=58u l=58u                                                          ; 5 pF holds the rail above 0.5 V while five switch gates are charged from it
 

@@ -262,3 +262,97 @@ by a reviewer who had no part in it, against the specification alone, by hand ca
      - The new devices use series stacks of 8 um at most. The kit's ngspice model files on
        this machine carry no length bound, and the landed input pair runs at 34 um.
      - Not covered by a test; listed here.
+
+Review of the corners, the drawn core and the model
+---------------------------------------------------
+
+The macro with its drawn core was run where a trimmed part in a radio works, at the crossings
+of the ranges, at every trim code and at light loads, and its netlists and documents were
+read. Each finding is closed by the change in the Fix column, or stays open in
+``signoff/pending`` where the last column says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - PSRR at ss, 85 C, 1.08 V fell with the code, to 42.8 dB at code 31. M3's cascode
+       took its gate from va, and near 85 C VBG rises above va, so the cascode left
+       saturation and M3's output conductance differed from M1's.
+     - serious
+     - All three legs are cascoded from one bias a fixed step below VDD, and each leg has a
+       source resistor. slow_hot and fast_cold are sign-off corners, and the PSRR row holds
+       at codes 0, 16 and 31.
+     - ``psrr`` at five corners and codes 0, 16 and 31 (locked row ``psrr``).
+   * - G2
+     - The buffer's gain margin fell to 7.4 dB at loads under 1 pF.
+     - serious
+     - A capacitor on the mirror-side cascode source matches the compensation capacitor,
+       an RC damps the output stage's gate, and bleeds keep both cascodes on while the
+       start-up holds the buffer.
+     - The rows ``pm_buffer_loads`` and ``gm_buffer_loads`` at 0.5, 2 and 10 pF, every
+       corner; ``buf_cl`` prints the closed-loop peaking and a 5 mV step at 0.5 pF.
+   * - G3
+     - Trim yield 996 of 1000 on the model, because Q1 had two units at 10% area sigma
+       each.
+     - serious
+     - Q1 and Q8 have 4 and 32 units in an 8 by 8 array with a ring of dummies, and R1 and
+       R3 were resized for the lower current density.
+     - ``make trim-yield`` (Block benches); ``trim_range`` at three corners.
+   * - G4
+     - The start-up overshot by 20% at ff, -40 C, 1.32 V, because the pull-down on the
+       mirror gates drew its current from a PMOS whose gate was on VSS.
+     - serious
+     - See Design failures, "Start-up overshoot at ff and -40 C".
+     - The start-up rows at five corners (fast_cold is a sign-off corner);
+       ``make startup-mc`` at five corners.
+   * - G5
+     - The output noise peaked near the core loop's unity gain and its integrated value was
+       given nowhere.
+     - serious
+     - The mirror legs have source resistors and the amplifier's loads and pair are larger;
+       the noise bench prints the integrated noise, the highest density above 10 kHz and
+       each group's flicker share.
+     - ``noise`` at five corners; the datasheet's noise table.
+   * - G6
+     - A supply step of 0.24 V in 100 ns moved VREF by 31 to 40 mV.
+     - minor
+     - Larger mirror gates and the leg cascodes make vg follow VDD at high frequency.
+     - ``line_step`` at five corners; the stretch row ``psrr_1meg``.
+   * - G7
+     - The tester procedure had no command line, and the procedure and the trim yield
+       disagreed on what a reject is.
+     - minor
+     - ``python3 -m texora.trim`` prints the code and margin and exits non-zero on a bad
+       reading. A part with less than 1 LSB of margin is a reject in the procedure, the
+       yield and the datasheet alike.
+     - ``tests/test_trim_command.py`` on the readings in ``tests/cases/trim``.
+   * - G8
+     - The last verdict line of CI was ``SIGNOFF PASS tx_core`` while texora was open, and
+       the datasheet gave different figures for one condition.
+     - minor
+     - CI prints one verdict a configuration with texora's last, and every figure names
+       its run.
+     - ``.ci/run``; reading of the README and datasheet.
+   * - G9
+     - The model gives 600 mV at VDD = 0 and draws no current.
+     - minor
+     - Not fixed here. The model gains VDD and power-down in the next version.
+     - Not covered yet; ``signoff/pending``.
+   * - G10
+     - Two comments were wrong: the trim drivers' off gates are not 0.2 V above their
+       channels at slow_cold, and XMC3 was below its VDSAT at tt already.
+     - minor
+     - Both comments were corrected (XMC3 is gone with the new leg cascodes).
+     - Reading.
+   * - G11
+     - Output noise at 10 kHz read 1.070 uV/rtHz at ss, 85 C, 1.08 V, where the noise row
+       had not run.
+     - serious
+     - As G5. The noise row holds at slow_hot as well as tt and slow_cold.
+     - ``noise`` at tt, slow_cold and slow_hot (locked row ``noise``).
