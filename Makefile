@@ -59,8 +59,8 @@ typical: cells layout
 # the tests: trim procedure and bench measurements, then the whole sign-off
 test: cells layout model
 	$(PYTHON) -m pytest -q tests
-	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run $(CORE_CONFIG)
+	$(SIGNOFF) run $(CONFIG)
 
 check: test
 
