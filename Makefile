@@ -94,11 +94,11 @@ loop-dc-core: cells
 	$(call each_corner,loop_dc_core,--schematic)
 
 # start-up over 30 mismatch samples at each corner, recorded in doc/block_benches.rst
-startup-mc: cells
+startup-mc: cells layout
 	$(SIGNOFF) sim benches/startup_mc.toml startup startup_resistive --samples 30 --out $(BLOCKS)/startup_mc
 
 # each block's shortest benches at the crossings of the ranges, recorded in doc/block_benches.rst
-crossings: cells
+crossings: cells layout
 	$(SIGNOFF) sim benches/crossings.toml psrr pm_core pm_buf startup startup_resistive op_check loop_dc mirror_ratio buf_ol buf_cl --out $(BLOCKS)/crossings
 
 code-change: cells
