@@ -44,8 +44,8 @@ class Law:
 
 
 # Design constants, fitted to the transistor code sweep at typical, 27 C and 1.2 V
-# (make code-sweep on commit c33d266, tx_core extracted).
-DESIGN = Law(ctat=0.3406, r16=91.71)
+# (make code-sweep on the circuit of commit 929a44e, tx_core extracted).
+DESIGN = Law(ctat=0.3416, r16=91.22)
 
 
 def check_reading(v16):
