@@ -53,8 +53,14 @@ Vs8 s cq8 0
 Eb cb0 0 cq8 0 1
 Voff cb cb0 0
 Vbg cbg 0 0.6
-.nodeset v(vtrim)=0.74
+{guess}
 """ + TAIL
+
+# Initial guesses, tried in turn where an operating point needs ngspice's transient
+# fallback. The core deck solves each point from scratch, and one slow_cold sample of
+# thirty stalled at -15 C from the first guess alone.
+CORE_GUESSES = [".nodeset v(vtrim)=0.74", ".nodeset v(vtrim)=0.53",
+                ".nodeset v(vtrim)=0.74 v(xmirror.vcas)={{vdd-0.68}} v(xmirror.cas_bias)=0.34"]
 
 # The pair's gates and the mirror's drains are held at the core's levels, and the
 # amplifier drives the mirror gates, released as the start-up leaves it. The start-up
@@ -170,9 +176,18 @@ def run_core(workdir, vdd):
         name = model.label(t)
         wanted += [f"{q}_{name}" for q in ("r1a", "vbe1", "vbe1x2", "vbe8", "vbe8x2", "r1b", "r3")]
         wanted += [f"{q}_c{c}_{name}" for q in ("rest", "loaded", "drop") for c in model.CODES]
-    deck = CORE.format(title="resistors and diodes of tx_core", header=os.environ["SIGNOFF_HEADER"],
-                       netlist=os.environ["SIGNOFF_NETLIST"], analysis=sections)
-    raw = spice.run(deck, workdir, "model_core", wanted)
+    errors = []
+    for attempt, guess in enumerate(CORE_GUESSES):
+        deck = CORE.format(title="resistors and diodes of tx_core", header=os.environ["SIGNOFF_HEADER"],
+                           netlist=os.environ["SIGNOFF_NETLIST"], analysis=sections, guess=guess.format())
+        try:
+            raw = spice.run(deck, workdir, f"model_core_{attempt}" if attempt else "model_core", wanted)
+            break
+        except spice.SimulationError as error:
+            print(f"model_core: initial guess {attempt} failed: {error}", flush=True)
+            errors.append(str(error))
+    else:
+        raise spice.SimulationError(f"model_core: no initial guess converged ({errors[-1]})")
     figures = {}
     for t in model.CORE_TEMPS:
         name = model.label(t)
