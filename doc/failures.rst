@@ -388,3 +388,114 @@ va held by a source, it found another with flag low and the mirror gates pulled 
 because the start-up's reference leg grows with the gates' drive while its sense npn does
 not. The servo is now bounded to 10 mV, and that bench leaves the start-up out and holds
 flag, kick and late at their settled levels (model bench, all three corners).
+
+Unit counts of the npn array
+----------------------------
+
+With 2 and 16 npn units, Q1's two units alone gave about 8.5 mV of untrimmed spread a
+sigma, and the trim yield on the model was 996 of 1000. At 4 and 32 units the current
+density in Q1 halves, so VBE falls by VT ln 2 and the nominal part read 587.4 mV at code
+16 with R1 and R3 unchanged (``trim_tc`` at tt, schematic core). R1 and R3 were both
+raised by about 4%, to 37 long and 1 short units and 21 long and 6 short, which keeps
+their ratio and puts code 16 back near 597 mV. A scan of R3's short units from 5 to 9 gave
+nominal trimmed slopes of 7.7 to 34.2 ppm/C over the three process corners; the code that
+the procedure picks moves the slope by about 14 ppm/C a step, so the scan is not smooth.
+R3 later lost one more short unit (see Trimmed slope over mismatch).
+
+Supply rejection at every code and noise at the hot slow corner
+---------------------------------------------------------------
+
+At ss, 85 C and 1.08 V the supply rejection fell with the code, to 42.4 dB at code 31, and
+the noise at 10 kHz read 1.10 uV/rtHz (``psrr`` and ``noise``, schematic, the core at 4
+and 32 units). The loss was there at DC already (45.8 dB at code 31). M3's cascode took
+its gate from a follower on va, and near 85 C VBG rises above va, so the cascode left
+saturation and M3's output conductance (2.75 %/V) differed from M1's (1.98 %/V). The trim
+rail was not the path: holding it still changed almost nothing. Splitting the supply
+between blocks, as for the first circuit, gave contributions of +-60 dB that cancel unless
+every device on vg stays with the amplifier. The legs now have cascodes on one bias and
+rppd source resistors of about 55 mV; the amplifier's loads are 16u/8u, its replicas match
+them, and MP2 and the sink carry four times the tail. Attempts that missed on the way
+(``psrr``, ``pm_core`` and ``noise``, schematic):
+
+1. A 0.5u/8u diode for the cascode bias set vcas too low, the cascodes entered triode and
+   PSRR fell to 39.3 dB at ss, 85 C, 1.08 V and code 31. A 1u/8u diode fixed it.
+2. Replicas of 4 um gained 1.5 dB of PSRR and lost 0.9 dB of gain margin at fast_cold
+   through their gate capacitance on nd1.
+3. 2 pF on the sink's gate with longer sink devices put a pole near 700 kHz.
+4. An RC low-pass of 1 to 2 Mohm and 4 to 8 pF on the sink's gate removed a noise hump at
+   100 kHz and raised the gain margin to 16 to 18 dB, but with the source resistors the
+   operating point fell back to ngspice's transient fallback at fast_cold and at ss,
+   85 C, 1.08 V and code 31.
+5. Loads of 8u/8u gave 0.944 uV/rtHz at slow_hot against 0.932 with 16u/8u, and 32u/8u
+   0.814 against 0.805 with 1.9 dB less gain margin.
+6. MP2 and the sink at four times the tail made the start-up overshoot by 51% at tt,
+   because the hold released the sink on kick and MP2 only on late. A 0.5 pF capacitor on
+   the sink's cascode gate delayed the sink for a while (see Start-up at five corners).
+7. 5 to 10 pF from vg to VDD gained 1.5 to 2.5 dB at 1 MHz but slowed the start-up at tt
+   from 12 to 28 us and cost 1 dB of gain margin.
+
+Buffer at light loads
+---------------------
+
+The buffer's gain margin fell from 13.9 dB at 10 pF to 7.7 dB at 0.5 to 1 pF: the mirror
+side's signal reached x unfiltered and the loop gain stayed near -6 dB up to 100 MHz.
+A capacitor on the mirror side's cascode source, equal to the compensation capacitor, and
+an RC from x to VDD now give 14.2 dB or more from 0 to 10 pF at five corners (``pm_buf``,
+schematic). On the way (``pm_buf`` and ``buf_cl`` at fast_cold and fast_hot):
+
+1. The matching capacitor alone: 14 dB at light loads, but 9.4 dB at 10 pF, because the
+   output stage's resonance near 20 to 30 MHz peaked by about 4 dB.
+2. The matching capacitor at 0.3 to 0.7 of the compensation capacitor: 7.7 to 8.8 dB at
+   10 pF.
+3. A halved output device, a fourth sink unit, or both capacitors at 5.4 pF: under
+   1.5 dB each.
+4. The RC at x alone: 18 to 24 dB at 10 pF, 10.0 to 12.3 dB at 0.5 pF.
+5. A 0.3 ratio with 31 kohm and 1 pF: 13.9 dB everywhere, but a 5 mV step overshot by 12 to
+   14% through a slow pole-zero pair.
+6. The full ratio with 47 kohm and 2 pF: 15.2 dB, but 39 to 46% overshoot when the
+   start-up's hold released the buffer, because the pair, steered to one side, let one
+   cascode turn off. Bleeds of 0.4 uA on both cascode sources keep them on; at 2 um width
+   the DC-solution sweep stopped at slow_cold, so they are 1 um wide.
+
+Trimmed slope over mismatch
+---------------------------
+
+The 30-sample row ran 57.8 to 64.0 ppm/C against the 50 ppm/C stretch goal. ``tc_terms``
+sets one device at a time one sigma off and trims the error out at 27 C, and the slope
+left over is that term's share. On the circuit with the new amplifier and mirror the
+terms were, in ppm/C a sigma at tt: mirror 10.8 (M2 alone 6.9, its source resistor 5.4),
+pair 9.1, first-stage loads 7.5, buffer 4.3, resistors 2.8; 16.8 in all. Attempts, each
+checked with ``trim_tc`` over 30 samples at three corners (tx_core extracted):
+
+1. M1 to M3 at four times their area (64u/16u) and their source resistors at 4u/320u: the
+   mirror's share fell to 4.6 ppm/C, but the gate capacitance on vg cut the core loop's
+   gain margin to 11.0 dB at fast_cold and stretched the start-up at slow_cold to 45 us.
+   At 2.25 times (48u/12u) the share is 5.9 ppm/C with 14.4 dB.
+2. The input pair at twice its area (20u/34u): 6.4 ppm/C, but the gain margin fell to
+   9.4 dB at fast_cold. With the tail at a quarter leg it is back at 12.2 dB, and noise at
+   slow_hot is 0.83 uV/rtHz. With attempts 1 and 2 the worst sample still read 64.9 ppm/C
+   (slow_cold, sample 21), against 65.5 before: that sample's terms add up in one
+   direction, and the nominal part's slope after an ideal trim was -19.8 ppm/C at
+   slow_cold, -7.0 at tt and -7.8 at fast_hot.
+3. R3 one short unit lower (21 and 5), which moves the trimmed slope about 10 ppm/C towards
+   PTAT: the worst sample reads 47.1 ppm/C (slow_cold, sample 21), and every sample meets
+   the stretch goal.
+
+DC-solution sweep that stopped
+------------------------------
+
+The ``loop_dc`` DC sweep stopped on Q1 or Q8 (``timestep too small``) at a different VSG
+for each corner and each small change of the circuit: at 545 mV at slow_cold with the
+drawn core, at 450 mV at slow_hot with the new tail. More iterations a point, a 1 or 2 mV
+step, a looser absolute tolerance and a larger gmin each passed one corner and failed
+another. The bench now ramps the gate voltage by a 3 ms transient with its step held to
+1 us, which passes at every corner; the capacitance on vg then draws about 3 nA, which
+moves the crossing by 10 to 20 mV.
+
+Model bench's core deck at -15 C
+--------------------------------
+
+One slow_cold sample of thirty (sample 6) needed the transient fallback at -15 C in the
+model bench's core deck, whose operating points are each solved from scratch with the
+mirror's new cascode bias and the trim drivers' latches in it. Other guesses for the trim
+rail or the cascode bias converge there, and the bench now tries them in turn.
