@@ -7,7 +7,7 @@ CORE_CONFIG := signoff/tx_core.toml
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 BLOCKS := build/blocks
 CORNERS := tt slow_cold fast_hot slow_hot fast_cold
-MODEL_CORNERS := tt slow_cold fast_hot
+PROCESS_CORNERS := tt slow_cold fast_hot
 
 export PDK_ROOT ?= /opt/pdk
 
@@ -30,7 +30,7 @@ build/model/texora.osdi: model/texora.va
 
 # the model's parameter cards at each corner, from the block benches of the nominal part
 model-cards: cells layout
-	for corner in $(MODEL_CORNERS); do \
+	for corner in $(PROCESS_CORNERS); do \
 	  $(SIGNOFF) sim $(CONFIG) model_parameters --corner $$corner --samples 0 --out build/model/$$corner || exit 1; \
 	  cp build/model/$$corner/spec/model_parameters/$$corner/texora_model.lib model/texora_$$corner.lib || exit 1; \
 	done
@@ -104,9 +104,12 @@ crossings: cells layout
 code-change: cells
 	$(call each_corner,code_change)
 
-# the trimmed slope that each mismatch term leaves at one sigma, by name on the schematic
+# the trimmed slope that each mismatch term leaves at one sigma, by name on the schematic;
+# it sweeps temperature itself at 1.2 V, so it runs at the three process corners
 tc-terms: cells
-	$(call each_corner,tc_terms,--schematic)
+	for corner in $(PROCESS_CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) tc_terms --corner $$corner --schematic --out $(BLOCKS)/tc_terms_$$corner || exit 1; \
+	done
 
 trimdrv-static: cells
 	$(call each_corner,trimdrv_static)
@@ -136,7 +139,7 @@ TRIM_YIELD := build/trim_yield
 trim-yield: cells layout
 	mkdir -p $(TRIM_YIELD)
 	set --; \
-	for corner in $(MODEL_CORNERS); do \
+	for corner in $(PROCESS_CORNERS); do \
 	  echo "trim-yield: model benches at $$corner, log in $(TRIM_YIELD)/$$corner.log"; \
 	  { $(SIGNOFF) sim $(CONFIG) model_parameters --corner $$corner --samples 0 -j 2 --out $(TRIM_YIELD)/$${corner}_nominal && \
 	    $(SIGNOFF) sim $(CONFIG) model_parameters --corner $$corner --samples 30 -j 2 --out $(TRIM_YIELD)/$${corner}_samples; \
