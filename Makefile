@@ -73,7 +73,7 @@ define each_corner
 endef
 
 code-sweep: cells
-	for corner in $(CORNERS); do \
+	for corner in $(PROCESS_CORNERS); do \
 	  $(SIGNOFF) sim $(CONFIG) code_sweep --corner $$corner --at temp=27 --out $(BLOCKS)/code_sweep_$$corner || exit 1; \
 	  $(PYTHON) tools/fit_law.py $(BLOCKS)/code_sweep_$$corner/spec/code_sweep/$${corner}_temp_27.0/run.log || exit 1; \
 	done
