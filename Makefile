@@ -121,14 +121,14 @@ blocks: code-sweep ota-offset buf-ol mirror-ratio loop-dc loop-dc-core code-chan
 PLOTS := build/plots
 
 plots: cells layout
-	for corner in $(CORNERS); do \
+	for corner in $(PROCESS_CORNERS); do \
 	  $(SIGNOFF) sim $(CONFIG) trim_tc --corner $$corner --samples 0 --at vdd=1.2 --out $(PLOTS)/trim_tc_$$corner || exit 1; \
-	  $(SIGNOFF) sim $(CONFIG) psrr --corner $$corner --out $(PLOTS)/psrr_$$corner || exit 1; \
-	  $(SIGNOFF) sim $(CONFIG) startup --corner $$corner --out $(PLOTS)/startup_$$corner || exit 1; \
 	  $(SIGNOFF) sim $(CONFIG) code_sweep --corner $$corner --at temp=27 --out $(PLOTS)/code_sweep_$$corner || exit 1; \
 	done
-	for corner in tt slow_cold; do \
-	  $(SIGNOFF) sim $(CONFIG) noise --corner $$corner --out $(PLOTS)/noise_$$corner || exit 1; \
+	for corner in $(CORNERS); do \
+	  for bench in psrr startup noise output line_step; do \
+	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --out $(PLOTS)/$${bench}_$$corner || exit 1; \
+	  done; \
 	done
 	$(PYTHON) tools/plot_datasheet.py $(PLOTS) doc
 

@@ -6,9 +6,10 @@ import re
 import sys
 from pathlib import Path
 
-CORNERS = ["tt", "slow_cold", "fast_hot"]
-NOISE_CORNERS = ["tt", "slow_cold"]
-COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
+CORNERS = ["tt", "slow_cold", "fast_hot", "slow_hot", "fast_cold"]
+PROCESS_CORNERS = ["tt", "slow_cold", "fast_hot"]     # the sweeps at 1.2 V or at 27 C repeat the others
+COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red", "slow_hot": "tab:orange",
+           "fast_cold": "tab:purple"}
 SWEEP_TEMPS = [85 - 5 * step for step in range(26)]   # vout_t0 is 85 C, vout_t25 is -40 C
 CODES = range(32)
 SIZE_IN = (6.4, 4.0)                                  # 640 x 400 px at 100 dpi
@@ -171,6 +172,27 @@ def read_noise(runs, corner):
     return freq, [value * 1e6 for value in density], supply_and_temp(folder / "run.sp")
 
 
+def read_output(runs, corner):
+    """Frequency (Hz) and output impedance (ohm) at VREF, the load included."""
+    folder = one_folder(runs / f"output_{corner}", "output", corner)
+    freq, zout = curve(folder / "zout_curve.txt", ["frequency", "zout"])
+    printed = figures(folder / "run.log", ["zout_1k_ohm", "zout_1meg_ohm"])
+    for hz, name in ((1e3, "zout_1k_ohm"), (1e6, "zout_1meg_ohm")):
+        agree(f"{folder}: {name}", zout[min(range(len(freq)), key=lambda k: abs(freq[k] - hz))], printed[name],
+              1e-3 * printed[name])
+    return freq, zout, supply_and_temp(folder / "run.sp")
+
+
+def read_line_step(runs, corner):
+    """Time (s), VDD and VREF (V) through the supply steps."""
+    folder = one_folder(runs / f"line_step_{corner}", "line_step", corner)
+    time, vdd, vref = curve(folder / "line_step_curve.txt", ["time", "v(vdd)", "v(vref)"])
+    printed = figures(folder / "run.log", ["rise_up_mv", "fall_down_mv", "kicked"])
+    if printed["kicked"] != 0:
+        raise PlotError(f"{folder}: the start-up kicked during the supply steps")
+    return time, vdd, vref, supply_and_temp(folder / "run.sp")
+
+
 def pyplot():
     try:
         import matplotlib
@@ -250,6 +272,25 @@ def plot_startup(plt, data, path):
     save(plt, fig, path)
 
 
+def plot_line_step(plt, data, path):
+    """VREF through the supply's steps, each corner against its own level before the steps."""
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.0), sharex=True, gridspec_kw={"height_ratios": [1, 2]})
+    for corner, (time, vdd, vref, (supply, temp)) in data.items():
+        us = [1e6 * t for t in time]
+        level = vref[min(range(len(time)), key=lambda k: abs(time[k] - 55e-6))]
+        top.plot(us, vdd, color=COLOURS[corner])
+        bottom.plot(us, [1000 * (v - level) for v in vref], color=COLOURS[corner], label=f"{corner}, {temp:g} °C")
+    top.set_ylabel("VDD (V)")
+    bottom.set_ylabel("VREF change (mV)")
+    bottom.set_xlabel("Time (us)")
+    top.set_title("Supply steps of 0.24 V in 100 ns, 10 pF load, code 16")
+    bottom.set_xlim(40, 260)
+    for ax in (top, bottom):
+        ax.grid(True, linewidth=0.4)
+    bottom.legend(fontsize=8, ncol=2)
+    save(plt, fig, path)
+
+
 def plot_trim_code(plt, data, path):
     fig, ax = plt.subplots(figsize=SIZE_IN)
     for corner, (mv, supply) in data.items():
@@ -271,12 +312,16 @@ def main(argv):
     doc = Path(argv[2] if len(argv) > 2 else "doc")
     try:
         plt = pyplot()
-        trim_tc, psrr, startup, code_sweep, noise = {}, {}, {}, {}, {}
-        for corner in CORNERS:
+        trim_tc, psrr, startup, code_sweep, noise, output, line_step = {}, {}, {}, {}, {}, {}, {}
+        for corner in PROCESS_CORNERS:
             trim_tc[corner] = read_trim_tc(runs, corner)
             mv, code, supply = trim_tc[corner]
             print(f"trim_tc {corner}: code {code}, VREF {min(mv):.2f} to {max(mv):.2f} mV over -40 to 85 C",
                   flush=True)
+            code_sweep[corner] = read_code_sweep(runs, corner)
+            mv, _ = code_sweep[corner]
+            print(f"code_sweep {corner}: VREF {mv[0]:.1f} mV at code 0 to {mv[-1]:.1f} mV at code 31", flush=True)
+        for corner in CORNERS:
             psrr[corner] = read_psrr(runs, corner)
             freq, rej, _ = psrr[corner]
             print(f"psrr {corner}: {len(freq)} points, {rej[0]:.1f} dB at 1 Hz", flush=True)
@@ -284,19 +329,23 @@ def main(argv):
             printed = startup[corner][3]
             print(f"startup {corner}: final VREF {printed['vref_final_mv']:.2f} mV, settled in "
                   f"{printed['settle_us']:.2f} us, {printed['kicks']:g} kick", flush=True)
-            code_sweep[corner] = read_code_sweep(runs, corner)
-            mv, _ = code_sweep[corner]
-            print(f"code_sweep {corner}: VREF {mv[0]:.1f} mV at code 0 to {mv[-1]:.1f} mV at code 31", flush=True)
-        for corner in NOISE_CORNERS:
             noise[corner] = read_noise(runs, corner)
             freq, density, _ = noise[corner]
             print(f"noise {corner}: {len(freq)} points, {density[0]:.2f} uV/rtHz at 1 Hz", flush=True)
+            output[corner] = read_output(runs, corner)
+            freq, zout, _ = output[corner]
+            print(f"output {corner}: {zout[0]:.1f} ohm at {freq[0]:g} Hz", flush=True)
+            line_step[corner] = read_line_step(runs, corner)
+            print(f"line_step {corner}: {len(line_step[corner][0])} points", flush=True)
         doc.mkdir(parents=True, exist_ok=True)
         plot_vref_temperature(plt, trim_tc, doc / "vref_temperature.png")
         plot_spectrum(plt, psrr, doc / "psrr.png", "PSRR at VREF (dB)", "Supply rejection at VREF, 10 pF load, code 16")
         plot_spectrum(plt, noise, doc / "noise.png", "Output noise (uV/rtHz)", "Noise density at VREF, 10 pF load, code 16",
                       log_y=True, mark_hz=1e4)
+        plot_spectrum(plt, output, doc / "zout.png", "Output impedance (ohm)",
+                      "Output impedance at VREF, 10 pF load included, code 16", log_y=True)
         plot_startup(plt, startup, doc / "startup.png")
+        plot_line_step(plt, line_step, doc / "line_step.png")
         plot_trim_code(plt, code_sweep, doc / "trim_code.png")
     except PlotError as error:
         raise SystemExit(f"plot_datasheet: {error}")
