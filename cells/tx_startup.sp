@@ -13,23 +13,19 @@ XQS ptat va VSS VSS npn13G2 Nx=1 selft=0                                        
 XMP1 ptat ptat VDD VDD sg13_lv_pmos w=4u l=4u ng=1 as=1.4p ad=1.4p ps=9u pd=9u              ; wide diode: low VSG keeps the QS collector above its base at slow_cold
 XMP2 flag ptat VDD VDD sg13_lv_pmos w=4u l=4u ng=1 as=1.4p ad=1.4p ps=9u pd=9u              ; 1:1 copy of QS against XMN2
 
-* Add a quarter of the QS copy to the pull-up on flag once late has fallen, so flag does not
+* Add a quarter of the QS copy to the pull-up on flag once kick has fallen, so flag does not
 * chatter at its threshold on a slow ramp and still falls if the core's current goes.
 XMP3 hysteresis ptat VDD VDD sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u     ; a quarter of XMP2
-XMP4 flag late hysteresis VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u   ; on while late is low
+XMP4 flag kick hysteresis VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u   ; on while kick is low
 XCF flag VSS cap_cmim w=8u l=8u                                                                 ; 96 fF against about 31 fF to VDD, holds flag low while the supply rises
 
 * Drive the hold in this order on release: late falls first (MP2 and the sink together),
 * then kick (pull-down and diode off). Rising, kick comes first. The held start-up then
 * overlaps the amplifier in both directions, and vg never sees MP2 or the sink alone.
-XMPI kick flag VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u         ; strong pull-up, trip near 0.7 VDD
-XMNI kick flag VSS VSS sg13_lv_nmos w=0.3u l=4u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u          ; weak pull-down
-XMPL late1 flag VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u         ; trip near 0.45 VDD, well above flag's level while held
-XMNL late1 flag VSS VSS sg13_lv_nmos w=0.3u l=2u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u         ; as XMPL
-XMPL2 late2 late1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.9u pd=1.9u     ; sharpens late1
-XMNL2 late2 late1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u     ; as XMPL2
-XMPL3 late late2 VDD VDD sg13_lv_pmos w=0.3u l=4u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u         ; long: edges of about 20 ns, so MP2 and the sink switch together without coupling a spike into vg
-XMNL3 late late2 VSS VSS sg13_lv_nmos w=0.3u l=8u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u         ; as XMPL3
+XMPI kick flag VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u          ; trip near 0.65 VDD
+XMNI kick flag VSS VSS sg13_lv_nmos w=0.3u l=8u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u          ; weak pull-down
+XMPL late flag VDD VDD sg13_lv_pmos w=0.3u l=4u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u          ; weak pull-up, trip near 0.3 VDD
+XMNL late flag VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u         ; strong pull-down
 XMPK kickb kick VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u         ; long: slow edges on vg's switches
 XMNK kickb kick VSS VSS sg13_lv_nmos w=0.3u l=2u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u         ; as XMPK
 
@@ -41,7 +37,6 @@ XMC seed rep VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.4p ad=1.4p ps=9u pd=9u    
 XMN3 flag seed VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u          ; 1:1 of the seed on flag
 XMPS1 vg kick spd VSS sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u         ; switch, off once kick falls
 XMPS2 spd seed VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u          ; 1:1 of the seed from vg
-XMLP spd kick VDD VDD sg13_lv_pmos w=0.3u l=4u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u          ; lifts spd to VDD once kick falls: XMPS1 then sees -vg on its gate and leaks nothing into vg
 
 * Replica of the va branch, half a leg. It copies the legs' source resistor and no cascode,
 * since its drain sits at VBE as M1's does. Its nodes are small, so the servo below can
@@ -66,9 +61,8 @@ XMPA2 dnode pa VDD VDD sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.7u pd=
 * Pull-down on the mirror gates while kick is high
 XMDD dnode dnode VSS VSS sg13_lv_nmos w=2u l=4u ng=2 as=0.68p ad=0.68p ps=5.4u pd=5.4u        ; 1 um fingers, as XMPD's: the mirror runs in weak inversion
 XMPD pd dnode VSS VSS sg13_lv_nmos w=25u l=4u ng=25 as=4.3p ad=4.3p ps=35u pd=35u             ; 12.5 times dnode, 17 with its larger VDS
-XMS vg kick pds VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u             ; cut-off switch, two in series with the middle node lifted while off
+XMS vg kick pds VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u             ; cut-off switch, two in series: the middle node lifts and turns the upper one harder off
 XMS2 pds kick pd VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u            ; lower half of the switch
-XMLS pds kick VDD VDD sg13_lv_pmos w=0.3u l=4u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u          ; lifts pds to VDD once kick falls, as XMLP
 
 * Diode on vg while kick is high, half a leg. The legs then carry twice the pull-down's
 * current at any supply, and on a slow ramp they cannot run past it while M1 and the
@@ -88,17 +82,14 @@ XQZ zq zq VSS VSS npn13G2 Nx=1 selft=0                                          
 XQZ2 z zq VSS VSS npn13G2 Nx=1 selft=0                                                          ; 1:1 copy against XMZR
 XMZR z vg zrs VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=5.4u pd=5.4u             ; reference with headroom
 XRZR VDD zrs VSS rppd w=1u l=400u b=0                                                           ; 103 kohm: 0.9 of XMZ's current when neither is starved
-XMN4S flag kick zb VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u        ; on while kick is high
-XMN4 zb z VSS VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u              ; outweighs XMP2
+XMN4 flag z zb VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u             ; outweighs XMP2
+XMN4S zb kick VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u         ; on while kick is high
 
 * wire loads
 XCP1 ptat VSS cparasitic c=2f
 XCP2 flag VSS cparasitic c=3f
 XCP3 kick VSS cparasitic c=2f
 XCP9 late VSS cparasitic c=2f
-XCL late VSS cap_cmim w=14u l=14u
-XCP23 late1 VSS cparasitic c=1f
-XCP24 late2 VSS cparasitic c=1f
 XCP10 hysteresis VSS cparasitic c=1f
 XCP4 seed VSS cparasitic c=2f
 XCP5 ib_start VSS cparasitic c=3f
