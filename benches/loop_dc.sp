@@ -21,10 +21,6 @@ Vbrk vdd vg PWL(0 0.8 100u 0.8 {100u+t_ramp} {vsg_start})
 * Guess the regulated sink cascode at the high-current end, where the ramp starts. Left to
 * itself, its first point fails at slow_cold.
 .nodeset v(xdut.xota.ncas)={vdd-0.1} v(xdut.xota.sink_mid)=0.3
-* Guess the start-up released there too. Its supply check reads the legs as starved at this
-* current, and a point that starts held releases during the ramp, which adds a pair of sign
-* changes at one VSG.
-.nodeset v(xdut.flag)={vdd} v(xdut.kick)=0 v(xdut.late)=0
 
 .control
 set num_threads=1

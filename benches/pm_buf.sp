@@ -8,7 +8,7 @@ Xdut vdd 0 vref fb vg vg t4 t3 t2 t1 t0 tx_ref
 * double-injection probe between VREF and the buffer's feedback input
 Vi fb vref DC 0 AC 0
 Ii 0 fb DC 0 AC 0
-.nodeset v(vg)={guess_vg} v(xdut.va)={guess_va} v(xdut.vb)={guess_va} v(xdut.vq8)={guess_vq8} v(xdut.vbg)={guess_vbg} v(vref)={guess_vbg} v(xdut.flag)={vdd} v(xdut.kick)=0 v(xdut.late)=0 v(xdut.xstart.seed)=0 v(xdut.xstart.ptat)={vdd-0.45} v(xdut.vtrim)=0.74
+.nodeset v(vg)={guess_vg} v(xdut.va)={guess_va} v(xdut.vb)={guess_va} v(xdut.vq8)={guess_vq8} v(xdut.vbg)={guess_vbg} v(vref)={guess_vbg} v(xdut.flag)={vdd} v(xdut.kick)=0 v(xdut.late)=0 v(xdut.xstart.pull)=0 v(xdut.xstart.ptat)={vdd-0.45} v(xdut.vtrim)=0.74
 
 .control
 set num_threads=1

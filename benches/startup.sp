@@ -4,7 +4,7 @@
 .param code=16 vstart=0 tramp=10u
 .include benches/frame.inc
 Xdut vdd 0 vref t4 t3 t2 t1 t0 texora
-.save v(vsup) v(vref) v(xdut.xref.vb) v(xdut.xref.vq8) v(xdut.xref.kick) @n.xdut.xref.xstart.xms.nsg13_lv_nmos[ids] @n.xdut.xref.xstart.xmps1.nsg13_lv_nmos[ids] @n.xdut.xref.xstart.xmus.nsg13_lv_pmos[ids]
+.save v(vsup) v(vref) v(xdut.xref.vb) v(xdut.xref.vq8) v(xdut.xref.kick) @n.xdut.xref.xstart.xms.nsg13_lv_nmos[ids]
 
 .control
 set num_threads=1
@@ -15,8 +15,7 @@ let final = v(vref)[last]
 * final state
 let vref_final_mv = 1000*final
 let vr0_final_mv = 1000*(v(xdut.xref.vb)[last] - v(xdut.xref.vq8)[last])
-* The start-up's currents into vg: both pull-downs and the diode's supply switch
-let i_inj_na = 1e9*(abs(@n.xdut.xref.xstart.xms.nsg13_lv_nmos[ids][last]) + abs(@n.xdut.xref.xstart.xmps1.nsg13_lv_nmos[ids][last]) + abs(@n.xdut.xref.xstart.xmus.nsg13_lv_pmos[ids][last]))
+let i_inj_na = 1e9*abs(@n.xdut.xref.xstart.xms.nsg13_lv_nmos[ids][last])
 echo "vref_final_mv = $&vref_final_mv"
 echo "vr0_final_mv = $&vr0_final_mv"
 echo "i_inj_na = $&i_inj_na"

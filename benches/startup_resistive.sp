@@ -13,10 +13,7 @@ Xdut vdd 0 vref t4 t3 t2 t1 t0 texora
 .param ihold=0.4u
 XMHOLD hold_src hold_src vdd vdd sg13_lv_pmos w=32u l=8u ng=4 as=5.4p ad=5.4p ps=40u pd=40u
 Ihold hold_src 0 DC {ihold}
-* Buffer the diode's gate, so that the start-up's diode and pull-down on the mirror gates
-* do not change the held current.
-Ehold hold_gate 0 hold_src 0 1
-Shold xdut.vg hold_gate release 0 hold_switch
+Shold xdut.vg hold_src release 0 hold_switch
 Vrelease release 0 PWL(0 1 20u 1 20.01u 0)
 .model hold_switch sw(vt=0.5 vh=0.1 ron=100 roff=1e12)
 .save v(vsup) v(vref) v(xdut.xref.va) v(xdut.xref.vb) v(xdut.xref.vq8) v(xdut.xref.kick)

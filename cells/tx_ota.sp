@@ -32,14 +32,13 @@ XMR2 ncas nd1 VDD VDD sg13_lv_pmos w=16u l=8u ng=2 as=2.7p ad=2.7p ps=20u pd=20u
 XMG ncas sink_mid VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u  ; sets sink_mid at 0.22 to 0.36 V, enough for XMS when hot and for XMSC at slow_cold
 
 * Start-up hold: while the start-up acts (flag low, kick and late high), MP2's source switch is
-* open, the sink's mirror gate is held at VSS and nd2 is tied to nd1. The second stage then
-* neither sources nor sinks, and the start-up alone moves vg. Both halves are released by
-* late, so MP2 and the sink come back together. Held at its gate rather than at the
-* cascode, the sink keeps its cascode gate near its working level and answers within the
-* release instead of after XCNC has charged.
+* open, the sink's cascode is off and nd2 is tied to nd1. The second stage then neither
+* sources nor sinks, whatever the mismatch of its mirrors, and the start-up's pull-down
+* alone moves vg. nd2 waits at the working point that nd1 gives it, so MP2 and the sink
+* take over at matched currents when the hold ends.
 XMPS mp2_source late VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.4p ad=1.4p ps=11u pd=11u   ; about 200 ohm when on, against MP2's 7 kohm
 XMH1 nd2 hold nd1 VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=5.4u pd=5.4u      ; ties nd2 to nd1
-XMH2 nsink late VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u     ; takes XMR's current and turns XMS off
+XMH2 ncas kick VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u      ; pulls the cascode gate below its threshold
 
 * Slow the sink's release. The hold lets the sink go when kick falls and closes MP2's
 * switch only when late falls, and in between the sink alone pulls vg down. Without

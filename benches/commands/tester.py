@@ -26,7 +26,7 @@ DECK = """* Texora trim bench: {title}
 {extra}
 .include {frame}
 Xdut vdd 0 vref t4 t3 t2 t1 t0 texora
-.nodeset v(xdut.vg)={{vdd-{vsg}}} v(xdut.xref.va)={va} v(xdut.xref.vb)={va} v(xdut.xref.vq8)={vq8} v(xdut.xref.vbg)=0.6 v(vref)=0.6 v(xdut.xref.flag)={{vdd}} v(xdut.xref.kick)=0 v(xdut.xref.late)=0 v(xdut.xref.xstart.seed)=0 v(xdut.xref.xstart.ptat)={{vdd-0.45}} v(xdut.xref.vtrim)=0.74
+.nodeset v(xdut.vg)={{vdd-{vsg}}} v(xdut.xref.va)={va} v(xdut.xref.vb)={va} v(xdut.xref.vq8)={vq8} v(xdut.xref.vbg)=0.6 v(vref)=0.6 v(xdut.xref.flag)={{vdd}} v(xdut.xref.kick)=0 v(xdut.xref.late)=0 v(xdut.xref.xstart.pull)=0 v(xdut.xref.xstart.ptat)={{vdd-0.45}} v(xdut.xref.vtrim)=0.74
 .control
 set num_threads=1
 {analysis}
