@@ -308,9 +308,11 @@ read. Each finding is closed by the change in the Fix column, or stays open in
      - The start-up overshot by 20% at ff, -40 C, 1.32 V, because the pull-down on the
        mirror gates drew its current from a PMOS whose gate was on VSS.
      - serious
-     - See Design failures, "Start-up overshoot at ff and -40 C".
-     - The start-up rows at five corners (fast_cold is a sign-off corner);
-       ``make startup-mc`` at five corners.
+     - The pull-down is now a servo on a half-leg replica of the va branch, with a diode
+       of half a leg on the mirror gates, a supply check on the release, and MP2 and the
+       sink released together. See Design failures, "Start-up at five corners".
+     - The start-up rows at five corners, ramps of 1 us, 10 us and 1 ms at codes 0, 16
+       and 31; ``make startup-mc`` at five corners; ``make crossings``.
    * - G5
      - The output noise peaked near the core loop's unity gain and its integrated value was
        given nowhere.

@@ -499,3 +499,40 @@ One slow_cold sample of thirty (sample 6) needed the transient fallback at -15 C
 model bench's core deck, whose operating points are each solved from scratch with the
 mirror's new cascode bias and the trim drivers' latches in it. Other guesses for the trim
 rail or the cascode bias converge there, and the bench now tries them in turn.
+
+Start-up at five corners
+------------------------
+
+The start-up of 'Start-up overshoot at ff and -40 C' set its pull-down by a PMOS whose gate
+was on VSS, so its rate followed supply and process. On the core with 4 and 32 npn units,
+whose capacitance is twice the old one, it overshot by 34.9% from the 10 us ramp and by 38.7%
+from the resistive state at fast_cold, and by up to 41.7% from a 1 us ramp at code 0. Two
+designs replaced it.
+
+1. A servo on a fast replica of the va branch, with the amplifier and flag released in
+   order (commit 45defbd). On the 4 and 32 unit core at five corners the core stayed in
+   its zero state at tt, slow_cold, slow_hot and fast_cold (R0 dropped 0.02 mV at slow_cold,
+   so VREF ended near 0 V), the pull-down was not cut off (3.4 uA at fast_cold), and the
+   swept loop had three DC solutions at tt (signoff sim on the merged circuit, schematic
+   start-up, tx_core extracted).
+2. The servo on a half-leg replica of the va branch, with a diode of half a leg on vg and a
+   supply check on the release, and MP2 and the sink released together from late (commit
+   fbb244d, then a slow three-stage late chain). Every overshoot and settling row was met,
+   with at most 7.8% from a 1 ms ramp at fast_cold, but two things failed. The injector
+   read 4.58 nA at fast_hot against 1.5 nA: XMS leaked 2.68 nA and XMPS1 1.59 nA, because
+   the thin-oxide NMOS threshold is 0.15 V at ff and 85 C at L = 2 um, so the stacked
+   switch's middle node rose to only 32 mV. And ngspice stopped with a time step too small
+   in the Q8 array of the extracted core when flag rose, on the 1 ms ramp at slow_cold
+   code 31 and the 10 us ramp at fast_cold code 31, and in the code-change bench at
+   fast_cold.
+
+The fix lifts the switches' middle nodes to VDD by two small PMOS on kick, so the NMOS
+beside vg sees -vg on its gate. The injector then reads 0.31 nA at fast_hot, most of it
+from the diode's PMOS switch XMUS. The charge tolerance of every run is 1e-16 C instead of
+the default 1e-14 C, which lets each of the three stalled runs finish. A larger absolute
+current tolerance (1 pA) or gmin (1e-15 S) also let the slow_cold run finish, but they
+loosen the solution where the npn carry picoamperes at -40 C.
+
+The 1 ms ramps release while VDD is near 0.8 V at the fast corners, and VREF then peaks
+8.7% above its final value at fast_hot and code 0 for about 5 us before it settles. It is
+inside the 10% limit, but it is the start-up's smallest margin.
