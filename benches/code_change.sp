@@ -9,9 +9,10 @@ Rsup vsup vdd 1
 XCL vref 0 cap_cmim w=81.6u l=81.6u
 Xdut vdd 0 vref pin4 pin3 pin2 pin1 pin0 texora
 
-* Code 16 is held from the start, code 15 is written at t_down and code 16 again at
-* t_up. The marker sources hand the times to the control section.
-.param t_down=50u t_hold=40u t_edge=2n
+* Code 16 is held from the start, code 15 is written at t_down, once the slowest start-up
+* has settled, and code 16 again at t_up. The marker sources hand the times to the control
+* section.
+.param t_down=100u t_hold=40u t_edge=2n
 .param t_up={t_down+t_hold}
 Vmark_down mark_down 0 {t_down}
 Vmark_up mark_up 0 {t_up}
