@@ -308,11 +308,13 @@ read. Each finding is closed by the change in the Fix column, or stays open in
      - The start-up overshot by 20% at ff, -40 C, 1.32 V, because the pull-down on the
        mirror gates drew its current from a PMOS whose gate was on VSS.
      - serious
-     - The pull-down is now a servo on a half-leg replica of the va branch, with a diode
-       of half a leg on the mirror gates, a supply check on the release, and MP2 and the
-       sink released together. See Design failures, "Start-up at five corners".
+     - Not fixed. With the leg cascodes and the new amplifier the 10 us ramp and the
+       resistive state read at most 3.8% and 4.4% at fast_cold, but 1 ms ramps overshoot
+       by up to 26.3% there. Two new cells were tried and not kept (Design failures,
+       "Start-up at five corners", and the review below).
      - The start-up rows at five corners, ramps of 1 us, 10 us and 1 ms at codes 0, 16
-       and 31; ``make startup-mc`` at five corners; ``make crossings``.
+       and 31; ``make startup-mc`` at five corners; ``make crossings``;
+       ``signoff/pending``.
    * - G5
      - The output noise peaked near the core loop's unity gain and its integrated value was
        given nowhere.
@@ -358,3 +360,50 @@ read. Each finding is closed by the change in the Fix column, or stays open in
      - serious
      - As G5. The noise row holds at slow_hot as well as tt and slow_cold.
      - ``noise`` at tt, slow_cold and slow_hot (locked row ``noise``).
+
+Review of the servo start-up
+----------------------------
+
+The second replacement of the start-up (a servo on a half-leg replica of the va branch, a
+diode on vg, a supply check on the release and a three-stage late chain) was reviewed by
+reading and hand calculation against the specification, before its mismatch run. The
+cell was not kept, for the reasons that S1 and the operating-point failure give (Design
+failures, "Start-up at five corners"). The findings stand for any later cell that reuses
+these parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The supply check compares one npn13G2 against one at a ratio of 0.9. A part with
+       the reference about two sigma strong never releases, at any corner and ramp.
+     - serious
+     - Set the ratio by geometry near 0.7 with arrays of npn, and more headroom.
+     - ``make startup-mc`` on the servo cell: 34 of 150 starts stayed held. With four
+       units a side, 0.7 and 400 kohm, one slow_cold sample of 30 still stayed held.
+   * - S2
+     - At fast_hot the release could stall, because XMN4 and XMN3 sink tens of nA from
+       flag with their gates at 50 to 60 mV and 5 mV.
+     - serious
+     - Drive both gates from logic levels.
+     - ``startup`` and ``startup_ramp`` at fast_hot on the servo cell: the nominal part
+       released in 9.4 us. Not seen over 30 samples at tt and slow_hot with S1's fix.
+   * - S3
+     - The diode's PMOS switch XMUS leaks into vg once settled, 0.75 to 8.9 nA at
+       fast_hot by hand.
+     - minor
+     - Two PMOS in series with the middle node pulled to VSS.
+     - ``startup_injector`` on the servo cell read 0.31 nA at fast_hot.
+   * - S4
+     - At slow_cold the kick inverter's trip lies only 7 to 23 mV above late's, so kick
+       can fall before late and leave vg undriven for tens of ns.
+     - minor
+     - Make kick fall only after late has fallen.
+     - Not measured, as the cell was not kept.
+

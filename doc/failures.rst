@@ -430,7 +430,7 @@ them, and MP2 and the sink carry four times the tail. Attempts that missed on th
    0.814 against 0.805 with 1.9 dB less gain margin.
 6. MP2 and the sink at four times the tail made the start-up overshoot by 51% at tt,
    because the hold released the sink on kick and MP2 only on late. A 0.5 pF capacitor on
-   the sink's cascode gate delayed the sink for a while (see Start-up at five corners).
+   the sink's cascode gate now delays the sink until MP2 is released.
 7. 5 to 10 pF from vg to VDD gained 1.5 to 2.5 dB at 1 MHz but slowed the start-up at tt
    from 12 to 28 us and cost 1 dB of gain margin.
 
@@ -503,36 +503,50 @@ rail or the cascode bias converge there, and the bench now tries them in turn.
 Start-up at five corners
 ------------------------
 
-The start-up of 'Start-up overshoot at ff and -40 C' set its pull-down by a PMOS whose gate
-was on VSS, so its rate followed supply and process. On the core with 4 and 32 npn units,
-whose capacitance is twice the old one, it overshot by 34.9% from the 10 us ramp and by 38.7%
-from the resistive state at fast_cold, and by up to 41.7% from a 1 us ramp at code 0. Two
-designs replaced it.
+The start-up of 'Start-up overshoot at ff and -40 C' sets its pull-down by a PMOS whose gate
+is on VSS, so its rate follows supply and process. On the core with 4 and 32 npn units, with
+the leg cascodes and the new amplifier, it meets every start-up row at the five corners but
+one: a 1 ms ramp overshoots at fast_cold by 26.3% at code 0 (7 of 45 ramps above 10%, the
+worst three at fast_cold and the rest at tt and slow_cold on the 1 ms ramp). While the
+supply is between 0.66 and 0.82 V the sense npn has no headroom, so flag cannot release,
+and the pull-down, which nothing opposes while the amplifier is held, takes vg to 70 mV. The
+legs then run far above their settled current, VBG reaches 733 mV, and the buffer, whose
+hold does not act at that supply, takes VREF to 702 mV before the release at 0.82 V. Two
+designs replaced the cell and were not kept.
 
 1. A servo on a fast replica of the va branch, with the amplifier and flag released in
-   order (commit 45defbd). On the 4 and 32 unit core at five corners the core stayed in
-   its zero state at tt, slow_cold, slow_hot and fast_cold (R0 dropped 0.02 mV at slow_cold,
-   so VREF ended near 0 V), the pull-down was not cut off (3.4 uA at fast_cold), and the
-   swept loop had three DC solutions at tt (signoff sim on the merged circuit, schematic
-   start-up, tx_core extracted).
-2. The servo on a half-leg replica of the va branch, with a diode of half a leg on vg and a
-   supply check on the release, and MP2 and the sink released together from late (commit
-   fbb244d, then a slow three-stage late chain). Every overshoot and settling row was met,
-   with at most 7.8% from a 1 ms ramp at fast_cold, but two things failed. The injector
-   read 4.58 nA at fast_hot against 1.5 nA: XMS leaked 2.68 nA and XMPS1 1.59 nA, because
-   the thin-oxide NMOS threshold is 0.15 V at ff and 85 C at L = 2 um, so the stacked
-   switch's middle node rose to only 32 mV. And ngspice stopped with a time step too small
-   in the Q8 array of the extracted core when flag rose, on the 1 ms ramp at slow_cold
-   code 31 and the 10 us ramp at fast_cold code 31, and in the code-change bench at
-   fast_cold.
+   order (commit 45defbd). On the 4 and 32 unit core the core stayed in its zero state at
+   tt, slow_cold, slow_hot and fast_cold (R0 dropped 0.02 mV at slow_cold), the pull-down was
+   not cut off (3.4 uA at fast_cold), and the swept loop had three DC solutions at tt.
+2. A servo on a half-leg replica of the va branch, a diode of half a leg on vg while kick is
+   high, a supply check on the release (a quarter leg into 0.1 V and a VBE against a
+   reference at 0.9 of its current), and MP2 and the sink released together from a slow
+   three-stage late chain (commit fbb244d and the edits after it). Every start-up row was
+   met on the nominal part at the five corners, with at most 7.8% from a 1 ms ramp at
+   fast_cold, once two faults were mended: the injector read 4.58 nA at fast_hot, because
+   the thin-oxide NMOS threshold is 0.15 V at ff and 85 C and the stacked switch's middle
+   node rose to only 32 mV (two PMOS that lift the middle nodes to VDD once kick falls
+   brought it to 0.31 nA), and the Q8 array stalled ngspice on two ramps (a charge
+   tolerance of 1e-16 C mended it). Two faults were not mended.
 
-The fix lifts the switches' middle nodes to VDD by two small PMOS on kick, so the NMOS
-beside vg sees -vg on its gate. The injector then reads 0.31 nA at fast_hot, most of it
-from the diode's PMOS switch XMUS. The charge tolerance of every run is 1e-16 C instead of
-the default 1e-14 C, which lets each of the three stalled runs finish. A larger absolute
-current tolerance (1 pA) or gmin (1e-15 S) also let the slow_cold run finish, but they
-loosen the solution where the npn carry picoamperes at -40 C.
+   * Over 30 mismatch samples at each corner, 34 of 150 starts stayed in the servo's state
+     (R0 dropped 17 to 34 mV), the same six samples at every corner. The supply check's
+     mirror is one npn13G2 against one, and the kit draws each instance's area with 10%
+     sigma, so its 0.9 ratio left about one sigma. With four units a side and the
+     reference at 0.5 or 0.7 of the current by geometry, the check released too early and
+     a 1 ms ramp overshot by 12 to 20%. With 0.7 and 400 kohm of headroom the 1 ms ramps
+     read 7.7% at worst and tt and slow_hot passed 30 samples each, but one slow_cold
+     sample of 30 still stayed in the servo's state. With 600 kohm slow_cold never
+     released.
+   * The Newton solution of the released circuit did not converge at any corner, with or
+     without a guess for every start-up node, so every small-signal bench fell back on
+     ngspice's transient operating point, which left the core 4 mV off its settled R0
+     drop. Holding kick, late and kickb at their released levels by sources made it
+     converge to the settled state (the sources carried below 1 nA), and late taken from
+     kickb instead of its own chain made it converge at tt and fast_cold but not at
+     slow_cold, where it found a held state instead. The cause was not found.
 
-The 1 ms ramps release while VDD is near 0.8 V at the fast corners, and VREF then peaks
-8.7% above its final value at fast_hot and code 0 for about 5 us before it settles. It is
-inside the 10% limit, but it is the start-up's smallest margin.
+The cell of commit a74397f is kept, and the 1 ms ramps at fast_cold are listed in
+``signoff/pending``. A design that serves both ends must hold the legs near their settled
+current whatever the supply while the sense lacks headroom, and decide the release from
+matched MOS devices or from npn arrays large enough for the kit's area spread.
