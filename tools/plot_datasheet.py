@@ -58,9 +58,12 @@ def figures(path, names):
 
 
 def one_folder(run, bench, corner):
-    """The folder of a run's one simulation: RUN/spec/BENCH/CORNER or RUN/spec/BENCH/CORNER_temp_27.0."""
+    """The folder of a run's one simulation: RUN/spec/BENCH/CORNER where a row runs more, else its one CORNER_* folder."""
     if not run.is_dir():
         raise PlotError(f"{run} is missing: make plots runs it")
+    exact = run / "spec" / bench / corner
+    if exact.is_dir():
+        return exact
     folders = sorted((run / "spec" / bench).glob(f"{corner}*"))
     folders = [folder for folder in folders if folder.name == corner or folder.name.startswith(corner + "_")]
     if len(folders) != 1:
@@ -186,7 +189,7 @@ def read_output(runs, corner):
 def read_line_step(runs, corner):
     """Time (s), VDD and VREF (V) through the supply steps."""
     folder = one_folder(runs / f"line_step_{corner}", "line_step", corner)
-    time, vdd, vref = curve(folder / "line_step_curve.txt", ["time", "v(vdd)", "v(vref)"])
+    time, vdd, vref, _ = curve(folder / "line_step_curve.txt", ["time", "v(vdd)", "v(vref)", "v(xdut.xref.vbg)"])
     printed = figures(folder / "run.log", ["rise_up_mv", "fall_down_mv", "kicked"])
     if printed["kicked"] != 0:
         raise PlotError(f"{folder}: the start-up kicked during the supply steps")
