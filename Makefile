@@ -65,11 +65,11 @@ test: cells layout model
 check: test
 
 # block benches, recorded in doc/block_benches.rst
-# one bench at each corner: $(call each_corner,bench,flags)
+# one bench at each corner, every corner run before a miss fails the target: $(call each_corner,bench,flags)
 define each_corner
-	for corner in $(CORNERS); do \
-	  $(SIGNOFF) sim $(CONFIG) $(1) --corner $$corner $(2) --out $(BLOCKS)/$(1)_$$corner || exit 1; \
-	done
+	status=0; for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) $(1) --corner $$corner $(2) --out $(BLOCKS)/$(1)_$$corner || status=1; \
+	done; exit $$status
 endef
 
 code-sweep: cells
@@ -105,7 +105,7 @@ code-change: cells
 	$(call each_corner,code_change)
 
 # the trimmed slope that each mismatch term leaves at one sigma, by name on the schematic;
-# it sweeps temperature itself at 1.2 V, so it runs at the three process corners
+# it sweeps temperature itself at each corner's supply, so it runs at the three process corners
 tc-terms: cells
 	for corner in $(PROCESS_CORNERS); do \
 	  $(SIGNOFF) sim $(CONFIG) tc_terms --corner $$corner --schematic --out $(BLOCKS)/tc_terms_$$corner || exit 1; \

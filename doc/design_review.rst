@@ -70,9 +70,9 @@ where that test is not built yet, the finding stands in ``signoff/pending``.
      - The OTA offset reaches VBG with a gain of 5.15, not 4.
      - serious
      - Gain 5.2 in the noise and TC budgets; the OTA input pair is 340 um2 a device.
-     - ``make ota-offset`` (plus and minus 5 mV on one OTA gate, 5.25 to 5.33 over the three
-       corners); ``noise`` at tt and slow_cold, which prints every device's density in its
-       log.
+     - ``make ota-offset`` (plus and minus 5 mV on one OTA gate, 5.385 to 5.425 over the
+       five corners); ``noise`` at tt, slow_cold and slow_hot, which prints every device's
+       density in its log.
    * - R8
      - A 170 um2 input pair alone gives 0.42 mV offset sigma.
      - serious
@@ -158,8 +158,8 @@ change named in the Fix column, and covered by the test or run in the last.
        now swing to a quiet rail that follows the core (Design failures, "Core supply
        rejection"). The sink's cascode is regulated, which holds its source still and
        met the row at ss, 85 C and 1.08 V too.
-     - ``psrr`` at every corner and at the crossings (``make crossings``, 45.7 dB at ss,
-       85 C and 1.08 V); the stretch row ``psrr_1meg``;
+     - ``psrr`` at five corners and codes 0, 16 and 31 (54.1 dB at worst) and at the
+       crossings (``make crossings``, 55.9 dB at worst); the stretch row ``psrr_1meg``;
        ``dc_solutions``; ``startup`` at slow_cold.
    * - D2
      - Core loop gain margin 3.9 to 4.2 dB at slow_cold; a step into vg rang at 0.77 MHz.
@@ -167,8 +167,8 @@ change named in the Fix column, and covered by the test or run in the last.
      - Miller capacitor and nulling resistor sized with the new second stage for both
        margins, a fast sink path, and an RC on va that matches R0's lag on vb.
      - ``pm_core`` prints ``gm_db`` at codes 0, 16 and 31; the rows ``gm_core`` and
-       ``gm_buffer`` (at least 10 dB, every corner); ``make crossings`` (10.8 dB at ff,
-       -40 C and 1.32 V, the thinnest crossing).
+       ``gm_buffer`` (at least 10 dB, every corner; 12.5 dB at fast_cold); ``make crossings``
+       (13.8 dB at ss, -40 C, 1.08 V with the passives fast, the thinnest crossing).
    * - D3
      - VREF overshot by 43% from the 10 us ramp at slow_cold and by 290 mV from a 1 us
        ramp.
@@ -177,8 +177,8 @@ change named in the Fix column, and covered by the test or run in the last.
        it pulls vg down slowly, senses Q1 rather than Q8, and releases with hysteresis.
      - The rows ``startup_overshoot``, ``startup_ramp_overshoot`` and
        ``startup_resistive_overshoot`` (at most 10%, every corner); ``make startup-mc`` and
-       ``make crossings`` (open at ff, -40 C and 1.32 V, and for one sample each at tt and
-       fast_hot from the resistive state, ``signoff/pending``).
+       ``make crossings``. Open on 1 ms ramps at tt, slow_cold and fast_cold, and for four of
+       300 mismatch starts at fast_hot and fast_cold (``signoff/pending``).
    * - D4
      - Operating points converged only through ngspice's transient fallback at slow_cold,
        up to 1.6 mV off the settled circuit.
@@ -199,7 +199,8 @@ change named in the Fix column, and covered by the test or run in the last.
      - tx_buf's tail and sink carried m=2 and m=4.
      - minor
      - Separate unit instances.
-     - ``buf_cl`` offset over 100 samples at tt (Block benches).
+     - ``buf_cl`` and ``pm_buf`` at every corner and crossing (Block benches). The offset
+       over 100 samples was not run again on this circuit.
    * - D7
      - tx_buf's input cascodes left saturation at 85 C and 1.08 V.
      - minor

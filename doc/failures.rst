@@ -128,7 +128,7 @@ and elsewhere at 50 mV (hand runs of the bench's deck with the supply current pr
 The same sweep with the start-up held off (``loop_dc_core``) stopped near 240 mV of VSG at
 tt once every simulation ran with an absolute tolerance of 0.1 pA, and on the extracted core
 near 320 mV. It now runs on the schematic with 1 pA and completes at tt and fast_hot. At
-slow_cold it still stops at 430 mV, and a 1e10 ohm shunt on every node, which lets it
+slow_cold it still stops at 432.5 mV, and a 1e10 ohm shunt on every node, which lets it
 finish, leaks as much as the legs carry there (Block benches).
 
 Core supply rejection
@@ -522,8 +522,8 @@ designs replaced the cell and were not kept.
    high, a supply check on the release (a quarter leg into 0.1 V and a VBE against a
    reference at 0.9 of its current), and MP2 and the sink released together from a slow
    three-stage late chain (commit fbb244d and the edits after it). Every start-up row was
-   met on the nominal part at the five corners, with at most 7.8% from a 1 ms ramp at
-   fast_cold, once two faults were mended: the injector read 4.58 nA at fast_hot, because
+   met on the nominal part at the five corners, with at most 8.7% from a 1 ms ramp at
+   fast_hot, once two faults were mended: the injector read 4.58 nA at fast_hot, because
    the thin-oxide NMOS threshold is 0.15 V at ff and 85 C and the stacked switch's middle
    node rose to only 32 mV (two PMOS that lift the middle nodes to VDD once kick falls
    brought it to 0.31 nA), and the Q8 array stalled ngspice on two ramps (a charge
@@ -533,11 +533,12 @@ designs replaced the cell and were not kept.
      (R0 dropped 17 to 34 mV), the same six samples at every corner. The supply check's
      mirror is one npn13G2 against one, and the kit draws each instance's area with 10%
      sigma, so its 0.9 ratio left about one sigma. With four units a side and the
-     reference at 0.5 or 0.7 of the current by geometry, the check released too early and
-     a 1 ms ramp overshot by 12 to 20%. With 0.7 and 400 kohm of headroom the 1 ms ramps
-     read 7.7% at worst and tt and slow_hot passed 30 samples each, but one slow_cold
-     sample of 30 still stayed in the servo's state. With 600 kohm slow_cold never
-     released.
+     reference at 0.5 of the current by geometry (250 kohm of headroom), 30 samples at tt
+     and 30 at slow_hot all started, but the check released too early and a 1 ms ramp
+     overshot by up to 20.1% at fast_cold (11.4% at tt with 400 kohm). At 0.7 the 1 ms
+     ramps read up to 9.9% with 250 kohm and 7.7% with 400 kohm, but with 400 kohm one
+     slow_cold sample of 30 stayed in the servo's state (fast_cold passed 30). With
+     600 kohm slow_cold never released.
    * The Newton solution of the released circuit did not converge at any corner, with or
      without a guess for every start-up node, so every small-signal bench fell back on
      ngspice's transient operating point, which left the core 4 mV off its settled R0
