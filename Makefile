@@ -65,9 +65,10 @@ test: cells layout model
 check: test
 
 # block benches, recorded in doc/block_benches.rst
-# one bench at each corner, every corner run before a miss fails the target: $(call each_corner,bench,flags)
+# one bench at each corner (all five, or the list given), every corner run before a miss fails
+# the target: $(call each_corner,bench,flags[,corners])
 define each_corner
-	status=0; for corner in $(CORNERS); do \
+	status=0; for corner in $(or $(3),$(CORNERS)); do \
 	  $(SIGNOFF) sim $(CONFIG) $(1) --corner $$corner $(2) --out $(BLOCKS)/$(1)_$$corner || status=1; \
 	done; exit $$status
 endef
@@ -107,9 +108,7 @@ code-change: cells
 # the trimmed slope that each mismatch term leaves at one sigma, by name on the schematic;
 # it sweeps temperature itself at each corner's supply, so it runs at the three process corners
 tc-terms: cells
-	for corner in $(PROCESS_CORNERS); do \
-	  $(SIGNOFF) sim $(CONFIG) tc_terms --corner $$corner --schematic --out $(BLOCKS)/tc_terms_$$corner || exit 1; \
-	done
+	$(call each_corner,tc_terms,--schematic,$(PROCESS_CORNERS))
 
 trimdrv-static: cells
 	$(call each_corner,trimdrv_static)
