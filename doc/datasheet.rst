@@ -9,9 +9,11 @@ five static trim pins, and the radio's own register or fuses then hold the code.
 The core is a current-mode (Banba) bandgap. An error amplifier holds two npn branches (4 and
 32 units) at equal voltage, so each PMOS leg carries VBE/R1 plus VT ln 8/R0. Every leg has a
 source resistor and a cascode. A third leg drives the sum into R3, and a two-stage
-unity-gain buffer copies the result to VREF. The trim code changes R0 in 32 binary steps. A
-start-up circuit takes the core out of its zero-current and resistive states and then turns
-itself off.
+unity-gain buffer copies the result to VREF. The trim code changes R0 in 32 binary steps. At
+power-up a start-up circuit takes the core out of its zero-current and resistive states and
+then turns itself off. It does not act again while VDD stays up, so a core stopped after it
+has settled (for example by coupling onto its mirror gates) need not recover within 50 us,
+and VREF then rests above 600 mV. A new power-up from 0 V starts it again.
 
 Pins
 ----
@@ -463,8 +465,8 @@ reading at code 16 must neither load it nor ring it.
   cable or the tester channel adds more than 10 pF. The resistor isolates that
   capacitance from the buffer, and with a high-impedance input it adds no DC error.
 - Take the reading after VREF has settled, at least 100 us after VDD reaches 1.08 V and
-  after the trim code is written. The start-up takes at most 44.2 us, and a code
-  write settles within 1 mV in 6.5 us.
+  after the trim code is written. The start-up takes at most 44.2 us, and a write from
+  16 to 15 or back settles within 1 mV in 6.5 us.
 - Average the reading over at least 100 ms. The noise from 0.1 to 10 Hz is
   39.6 uVrms at tt, and averaging removes the part above 10 Hz, whose total is
   204 uVrms up to 100 kHz.
@@ -496,7 +498,8 @@ counts rejects by the same rule.
 
 Write the code before VREF is used. When the code is written from 16 to 15 (all five bits
 toggle) and back, VREF leaves its settled value as the table gives (``code_change``, CI run
-of commit f472107, E). Allow 20 us after a write before a circuit that uses VREF is enabled.
+of commit f472107, E). A write across a wider span of codes settles more slowly, so allow at
+least 20 us after a write before a circuit that uses VREF is enabled.
 At the slow corners VREF still moves by 0.06 to 0.10 mV between 20 and 40 us after the
 write, so no 0.1 mV figure is given there.
 

@@ -361,6 +361,12 @@ read. Each finding is closed by the change in the Fix column, or stays open in
      - serious
      - As G5. The noise row holds at slow_hot as well as tt and slow_cold.
      - ``noise`` at tt, slow_cold and slow_hot (locked row ``noise``).
+   * - G12
+     - A core stopped after settling (vg held at VDD) is not restarted: flag keeps its
+       level with both currents zero, and VREF rests above 600 mV.
+     - minor
+     - The datasheet says the start-up acts at power-up only.
+     - No bench.
 
 Review of the servo start-up
 ----------------------------

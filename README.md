@@ -41,9 +41,10 @@ macro starts by itself from a supply ramp of 1 us to 1 ms and reaches 1% of its 
 within 50 us of VDD reaching 1.08 V (see Results for the one case that is still open).
 
 Drive TRIM4 to TRIM0 from static logic on the same rail, so that they ramp with the supply,
-and write the code before VREF is used. A code write moves VREF by up to 31 mV and brings it back within
-1 mV in 6.5 us (the datasheet gives the figures), so allow 20 us after a write before a
-circuit that uses VREF is enabled.
+and write the code before VREF is used. A write from 16 to 15 or back (all five bits toggle)
+moves VREF by up to 31 mV and brings it within 1 mV in 6.5 us (the datasheet gives the
+figures). A write across a wider span of codes settles more slowly, so allow at least 20 us
+after a write before a circuit that uses VREF is enabled.
 
 To trim a part, read VREF once at code 16, 27 C and 1.2 V, and give the reading in volts to
 the tester's entry point:
