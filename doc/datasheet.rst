@@ -466,7 +466,8 @@ reading at code 16 must neither load it nor ring it.
   capacitance from the buffer, and with a high-impedance input it adds no DC error.
 - Take the reading after VREF has settled, at least 100 us after VDD reaches 1.08 V and
   after the trim code is written. The start-up takes at most 44.2 us, and a write from
-  16 to 15 or back settles within 1 mV in 6.5 us.
+  16 to 15 or back settles within 1 mV in 6.5 us (``startup_ramp_settle`` and
+  ``code_change``, CI run of commit f472107, E).
 - Average the reading over at least 100 ms. The noise from 0.1 to 10 Hz is
   39.6 uVrms at tt, and averaging removes the part above 10 Hz, whose total is
   204 uVrms up to 100 kHz.

@@ -363,7 +363,7 @@ read. Each finding is closed by the change in the Fix column, or stays open in
      - ``noise`` at tt, slow_cold and slow_hot (locked row ``noise``).
    * - G12
      - A core stopped after settling (vg held at VDD) is not restarted: flag keeps its
-       level with both currents zero, and VREF rests above 600 mV.
+       high level with both currents zero, and VREF rests above 600 mV.
      - minor
      - The datasheet says the start-up acts at power-up only.
      - No bench.
